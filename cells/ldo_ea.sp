@@ -1,38 +1,75 @@
-.subckt ldo_ea VIN GND VREF FB EAO IBN RH RHB
+.subckt ldo_ea VIN GND VREF FB EAO IBN IBP RH RHB
 
-* BIAS
-xbias IBN IBN GND GND sg13_hv_nmos w=10u l=2u ng=1 $ unit NMOS, long L for mirror accuracy
-xsinkp bias_p IBN GND GND sg13_hv_nmos w=2.5u l=2u ng=1 $ quarter unit into bias_p
-xsinkc casc_p IBN GND GND sg13_hv_nmos w=2.5u l=2u ng=1 $ quarter unit into casc_p
-xdiodep bias_p bias_p VIN VIN sg13_hv_pmos w=4u l=2u ng=1 $ one finger of the folding sources
-xdiodec casc_p casc_p VIN VIN sg13_hv_pmos w=1u l=6u ng=1 $ weak diode, fold nodes about 0.25 V below VIN
-xsrcn casc_n bias_p VIN VIN sg13_hv_pmos w=4u l=2u ng=1 $ one folding finger
-xdioden casc_n casc_n GND GND sg13_hv_nmos w=1u l=12u ng=1 $ long diode, mirror_low 0.17 to 0.3 V
+* BIAS TERMINATIONS
+xdiode_p IBN IBN VIN VIN sg13_hv_pmos w=8u l=2u ng=4 $ 4 PMOS units at 0.25 uA
+xdiode_n IBP IBP GND GND sg13_hv_nmos w=4u l=2u ng=4 $ 4 NMOS units at 0.25 uA
+
+* PMOS CASCODE BIAS
+xcasc_p_sink casc_p IBP GND GND sg13_hv_nmos w=1u l=2u ng=1 $ one NMOS unit
+xcasc_p_diode casc_p casc_p VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 $ weak diode, fold nodes 0.2 V below VIN
+
+* NMOS CASCODE BIAS
+xcasc_n_src casc_n_top IBN VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ one PMOS unit
+xcasc_n_cas casc_n casc_p casc_n_top VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ cascode of the unit
+xcasc_n_diode casc_n casc_n GND GND sg13_hv_nmos w=0.3u l=10u ng=1 $ weak diode, mirror drains near 0.25 V
+
+* INPUT CASCODE BIAS
+* The input cascode gate rides on the tail node so the input drains keep their
+* headroom at every corner. Its feed is a single PMOS because its current only
+* moves the pair's common mode, and a cascode does not fit below 1.45 V.
+xinput_casc_src input_casc IBN VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ one PMOS unit
+xinput_casc_diode input_casc input_casc input_casc_low GND sg13_hv_nmos w=0.3u l=2u ng=1 $ denser than the cascodes
+xinput_casc_res input_casc_low tail GND rppd w=0.5u l=500u $ about 260 kOhm, drain headroom
+
+* TAIL
+xtail tail IBP GND GND sg13_hv_nmos w=9u l=2u ng=9 $ 2 uA pair plus the cascode bias
+xtail_high tail_high IBP GND GND sg13_hv_nmos w=22u l=2u ng=22 $ 5.5 uA more in the high range
+xtail_switch tail RH tail_high GND sg13_hv_nmos w=2u l=0.45u ng=1 $ range switch
 
 * INPUT PAIR
-xtail tail IBN GND GND sg13_hv_nmos w=45u l=2u ng=5 $ 4.5 units, low vdsat for ss cold
-xinref fold_ref VREF tail GND sg13_hv_nmos w=100u l=0.5u ng=10 $ weak inversion for gm
-xinfb fold_out FB tail GND sg13_hv_nmos w=100u l=0.5u ng=10 $ matches xinref
+* The fold nodes follow VIN, and through the input Cgd they would put ripple on
+* FB, which sits on 75 kOhm. The cascodes hold the input drains still. Keep them
+* narrow, because their drain capacitance to ground draws ripple current from
+* the fold nodes into the mirror.
+xinput_ref drain_ref VREF tail GND sg13_hv_nmos w=40u l=0.5u ng=8 $ weak inversion for gm
+xinput_fb drain_fb FB tail GND sg13_hv_nmos w=40u l=0.5u ng=8 $ matches xinput_ref
+xinput_casc_ref fold_ref input_casc drain_ref GND sg13_hv_nmos w=4u l=0.5u ng=1 $ keeps fold ripple off VREF
+xinput_casc_fb fold_fb input_casc drain_fb GND sg13_hv_nmos w=4u l=0.5u ng=1 $ keeps fold ripple off FB
 
-* FOLDING
-* The output side has four extra fingers. Their current runs through the gain
-* resistor into the mirror and lifts the balanced EAO to about 0.7 V.
-xfoldref fold_ref bias_p VIN VIN sg13_hv_pmos w=52u l=2u ng=13 $ tail half plus 2 uA cascode current
-xfoldout fold_out bias_p VIN VIN sg13_hv_pmos w=68u l=2u ng=17 $ xfoldref plus gain resistor current
-xcascref mirror casc_p fold_ref VIN sg13_hv_pmos w=10u l=0.5u ng=1 $ short L, small drain capacitance
-xcascout EAO casc_p fold_out VIN sg13_hv_pmos w=10u l=0.5u ng=1 $ short L, small EAO capacitance
+* FOLDING SOURCES
+xfold_ref fold_ref IBN VIN VIN sg13_hv_pmos w=12u l=2u ng=6 $ pair half plus 0.5 uA
+xfold_fb fold_fb IBN VIN VIN sg13_hv_pmos w=12u l=2u ng=6 $ matches xfold_ref
+xfold_ref_high fold_ref_high IBN VIN VIN sg13_hv_pmos w=38u l=2u ng=19 $ 6.25 uA in all for the high range
+xfold_fb_high fold_fb_high IBN VIN VIN sg13_hv_pmos w=38u l=2u ng=19 $ matches xfold_ref_high
+xfold_ref_switch fold_ref RHB fold_ref_high VIN sg13_hv_pmos w=4u l=0.45u ng=1 $ range switch
+xfold_fb_switch fold_fb RHB fold_fb_high VIN sg13_hv_pmos w=4u l=0.45u ng=1 $ range switch
 
-* MIRROR
-xncref mirror casc_n mirror_low GND sg13_hv_nmos w=20u l=0.5u ng=2 $ wide for low vgs
-xncout EAO casc_n out_low GND sg13_hv_nmos w=20u l=0.5u ng=2 $ matches xncref
-xmref mirror_low mirror GND GND sg13_hv_nmos w=40u l=1u ng=4 $ 1:1 mirror, saturated at 0.15 V
-xmout out_low mirror GND GND sg13_hv_nmos w=40u l=1u ng=4 $ matches xmref
+* FOLDING CASCODES
+xcasc_ref mirror casc_p fold_ref VIN sg13_hv_pmos w=4u l=0.5u ng=1 $ small, matches xcasc_fb
+xcasc_fb EAO casc_p fold_fb VIN sg13_hv_pmos w=4u l=0.5u ng=1 $ small drain capacitance on EAO
+
+* OUTPUT MIRROR
+xmirror_casc_ref mirror casc_n mirror_low_ref GND sg13_hv_nmos w=2u l=0.5u ng=1 $ small, matches xmirror_casc_fb
+xmirror_casc_fb EAO casc_n mirror_low_fb GND sg13_hv_nmos w=2u l=0.5u ng=1 $ small drain capacitance on EAO
+xmirror_ref mirror_low_ref mirror GND GND sg13_hv_nmos w=0.3u l=2.5u ng=1 $ MN1 density at 0.5 uA
+xmirror_fb mirror_low_fb mirror GND GND sg13_hv_nmos w=0.3u l=2.5u ng=1 $ matches xmirror_ref
+xmirror_ref_high mirror_high_ref mirror GND GND sg13_hv_nmos w=1.2u l=2.5u ng=4 $ four units for the high range
+xmirror_fb_high mirror_high_fb mirror GND GND sg13_hv_nmos w=1.2u l=2.5u ng=4 $ four units for the high range
+xmirror_ref_switch mirror_low_ref RH mirror_high_ref GND sg13_hv_nmos w=1u l=0.45u ng=1 $ range switch
+xmirror_fb_switch mirror_low_fb RH mirror_high_fb GND sg13_hv_nmos w=1u l=0.45u ng=1 $ range switch
 
 * GAIN RESISTOR
-* The load returns to mirror_low rather than to the mirror gate, so the range
-* switch sits near 0.3 V. At the mirror gate (about 0.7 V) an NMOS switch driven
-* from a 1.45 V RH does not turn on at ss, -20 C.
-xrload EAO gain_mid GND rppd w=0.5u l=800u $ about 410 kOhm, sets 28 dB in the high range
-xrlow gain_mid mirror_low GND rppd w=0.5u l=2300u $ 3.9x total for the 4x lower low-range bias
-xswitch gain_mid RH mirror_low GND sg13_hv_nmos w=4u l=0.45u ng=1 $ about 1 kOhm on, 0.25 % of xrload
+* The load returns to the mirror gate, so no DC current flows in it at balance
+* and EAO rests at the mirror gate voltage, which copies MN1 at 100 uA.
+xgain EAO gain_mid GND rppd w=0.5u l=1060u $ about 550 kOhm, high range gain
+xgain_low gain_mid mirror GND rppd w=0.5u l=2500u $ adds about 1.3 MOhm for the low range
+
+* RANGE SWITCH OF THE GAIN RESISTOR
+* The switch is a PMOS with a quiet gate. RH would put the supply ripple on the
+* mirror gate through the switch capacitance.
+xrange_src range_top IBN VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ one PMOS unit
+xrange_cas range_gate casc_p range_top VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ cascode of the unit
+xrange_clamp range_gate range_gate GND GND sg13_hv_nmos w=0.3u l=8u ng=1 $ off level at or above the mirror gate
+xrange_pull range_gate RH GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ pulls the gate low in the high range
+xgain_switch gain_mid range_gate mirror mirror sg13_hv_pmos w=10u l=0.45u ng=2 $ wide for low resistance, well on the mirror gate
 .ends

@@ -1,28 +1,36 @@
 ldo_ea error amplifier testbench
 
 * CORNER
-* Typical is set here. For the other corners rewrite these five lines, for
-* example mos_ss, res_wcs, cap_wcs, vin_v=1.45 and -20 C for slow_cold.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vin_v=1.55
+.param vdd=1.55 vref=0.9 ibias=1u
 .temp 27
 
+.options method=gear reltol=1e-4
+.csparam vref_v={vref}
+.csparam ibias_a={ibias}
 .include ../../cells/ldo_ea.sp
 
-* SUPPLY AND INPUTS
-vsup vsup 0 {vin_v} ac 0
-lsup vsup vsup_series 1n
-rsup vsup_series vin 0.1
-vref_src vref_src 0 0.9 ac 1
+* SUPPLY
+vsup supply 0 {vdd} ac 0
+lsup supply supply_wire 1n
+rsup supply_wire vin 0.1
+
+* INPUTS
+vref_src vref_src 0 {vref} ac 1
 rref vref_src vref 1k
-vfb fb 0 0.9
-ibn vin ibn 2u
+vfb_src fb_src 0 {vref}
+rfb fb_src fb 75k $ divider source impedance
+
+* BIAS
+* Ideal stand-ins for ldo_bias. RH and RHB follow VIN, ripple included.
+iibn ibn 0 {ibias}
+iibp vin ibp {ibias}
 erh rh 0 vin 0 1
 erhb rhb 0 vin 0 0
 
-xea vin 0 vref fb eao ibn rh rhb ldo_ea
+xea vin 0 vref fb eao ibn ibp rh rhb ldo_ea
 
 * LOAD
 vmn1_drain mn1_drain 0 0.5
@@ -35,65 +43,63 @@ foreach high_range 1 0
   set range = high
   if $high_range = 0
     set range = low
-    alter ibn dc = 0.5u
     alter erh gain = 0
     alter erhb gain = 1
   end
 
+  * OPERATING POINT
   op
   let eao_balanced_v = v(eao)
-  let iq_ua = -i(vsup)*1e6
-  let ibn_pin_v = v(ibn)
+  let iq_ua = -i(vsup)*1e6 - 2*ibias_a*1e6
   echo eao_balanced_v_$range = $&eao_balanced_v
   echo iq_ua_$range = $&iq_ua
-  echo ibn_pin_v_$range = $&ibn_pin_v
 
+  * GAIN
   ac dec 20 1k 1g
   meas ac gain_db find vdb(eao) at=1k
   let level_3db = gain_db - 3
   meas ac f3db_hz when vdb(eao)=level_3db fall=1
   echo gain_db_$range = $&gain_db
   echo f3db_hz_$range = $&f3db_hz
+  set gain_plot = $curplot
 
+  * SUPPLY REJECTION
+  * The supply gain is divided by the gain from VREF at the same frequency.
   alter vref_src ac = 0
-  alter vfb ac = 1
-  ac lin 1 100k 100k
-  let cin_fb_ff = -imag(i(vfb))/(2*pi*100e3)*1e15
-  echo cin_fb_ff_$range = $&cin_fb_ff
-  alter vfb ac = 0
   alter vsup ac = 1
-  ac dec 10 1k 10meg
-  meas ac vin_to_eao_db_1k find vdb(eao) at=1k
-  meas ac vin_to_eao_db_1meg find vdb(eao) at=1meg
-  echo vin_to_eao_db_1k_$range = $&vin_to_eao_db_1k
-  echo vin_to_eao_db_1meg_$range = $&vin_to_eao_db_1meg
+  ac dec 20 1k 1g
+  let supply_gain = db(v(eao)/{$gain_plot}.v(eao))
+  meas ac supply_gain_db_1k find supply_gain at=1k
+  meas ac supply_gain_db_100k find supply_gain at=100k
+  meas ac supply_gain_db_1m find supply_gain at=1meg
+  meas ac supply_gain_db_worst max supply_gain from=1k to=1meg
+  echo supply_gain_db_1k_$range = $&supply_gain_db_1k
+  echo supply_gain_db_100k_$range = $&supply_gain_db_100k
+  echo supply_gain_db_1m_$range = $&supply_gain_db_1m
+  echo supply_gain_db_worst_$range = $&supply_gain_db_worst
   alter vsup ac = 0
   alter vref_src ac = 1
 
-  dc vfb 0.8 1.0 0.1m
+  * DC TRANSFER
+  * MN1's current marks the EAO levels: 100 uA for the offset, 30 nA and the
+  * range top for the gain at both ends.
+  dc vfb_src 0.85 0.95 0.05m
+  let imn1 = -i(vmn1_drain)
   let gain = -deriv(v(eao))
-  meas dc fb_at_050 find v(fb) when v(eao)=0.5
-  meas dc fb_at_095 find v(fb) when v(eao)=0.95
-  meas dc gain_at_050 find gain when v(eao)=0.5
-  meas dc gain_at_095 find gain when v(eao)=0.95
-  meas dc gain_at_045 find gain when v(eao)=0.45
-  meas dc gain_at_100 find gain when v(eao)=1.0
-  meas dc gain_min min gain from=fb_at_095 to=fb_at_050
-  meas dc gain_max max gain from=fb_at_095 to=fb_at_050
-  let gain_db_at_050 = db(gain_at_050)
-  let gain_db_at_095 = db(gain_at_095)
-  let gain_db_at_045 = db(gain_at_045)
-  let gain_db_at_100 = db(gain_at_100)
-  let gain_spread_db = db(gain_max/gain_min)
-  let offset_mv_at_050 = (0.9 - fb_at_050)*1e3
-  let offset_mv_at_095 = (0.9 - fb_at_095)*1e3
-  echo gain_db_at_050_$range = $&gain_db_at_050
-  echo gain_db_at_095_$range = $&gain_db_at_095
-  echo gain_db_at_045_$range = $&gain_db_at_045
-  echo gain_db_at_100_$range = $&gain_db_at_100
-  echo gain_spread_db_$range = $&gain_spread_db
-  echo offset_mv_at_050_$range = $&offset_mv_at_050
-  echo offset_mv_at_095_$range = $&offset_mv_at_095
+  let gain_db_curve = db(gain)
+  meas dc fb_at_100u find v(fb) when imn1=100u
+  meas dc gain_db_bottom find gain_db_curve when imn1=30n
+  if $high_range = 1
+    meas dc gain_db_top find gain_db_curve when imn1=300u
+  else
+    meas dc gain_db_top find gain_db_curve when imn1=30u
+  end
+  meas dc eao_at_100u find v(eao) when imn1=100u
+  let offset_mv = (fb_at_100u - vref_v)*1e3
+  echo offset_mv_$range = $&offset_mv
+  echo eao_at_100u_v_$range = $&eao_at_100u
+  echo gain_db_bottom_$range = $&gain_db_bottom
+  echo gain_db_top_$range = $&gain_db_top
 end
 .endc
 
