@@ -1,26 +1,49 @@
 * Bodvane gate driver
-.subckt ldo_driver VIN VINF GND EAO G VX IBN RH RHB
+.subckt ldo_driver VIN VINF GND EAO G VX IBN IBP RH RHB
+* RH and RHB are unused. At 1 mA the low range rejects best with m = 4, the ratio of the high range.
 
-* CASCODE BIAS
-xbn IBN IBN GND GND sg13_hv_nmos w=0.5u l=3u          ; weak diode, VCN near 0.95 V at 1 uA
-xbm vcp IBN GND GND sg13_hv_nmos w=0.5u l=3u          ; 1 uA copy for VCP
-xbp vcp vcp VIN VIN sg13_hv_pmos w=0.5u l=3u          ; weak diode, VCP near VIN - 1 V
+* BIAS
+xbp IBN IBN VIN VIN sg13_hv_pmos w=4u l=2u               ; IBN termination, port above 0.5 V at slow_cold
+xbpc vcn IBN VIN VIN sg13_hv_pmos w=4u l=2u              ; 1 uA copy
+xbcn vcn vcn GND GND sg13_hv_nmos w=0.5u l=2u            ; cascode gate near 0.85 V
+xbn IBP IBP GND GND sg13_hv_nmos w=1u l=2u               ; IBP termination, reference for the sinks
+xbvk vcp IBP GND GND sg13_hv_nmos w=1u l=2u              ; 1 uA for VCP
+xbvp vcp vcp VINF VIN sg13_hv_pmos w=0.5u l=3u           ; strong Vsg, VCP near VINF - 1.25 V
 
 * GAIN PATH
-xmn1 n1 EAO GND GND sg13_hv_nmos w=30u l=1u ng=6      ; moderate inversion at 75 uA, 3x reserve for slew
-xmn1c G IBN n1 GND sg13_hv_nmos w=60u l=0.45u ng=6    ; cascode, low Vgs keeps n1 above MN1 Vdsat
-xmd G G VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2        ; diode, two MP fingers for the 1:400 mirror
+* MN1's cascode takes its gate from VIN, where it runs in triode. With its gate on vcn the
+* top-level operating point did not converge.
+xmn1 n1 EAO GND GND sg13_hv_nmos w=30u l=1u ng=6         ; fixed by the error amplifier
+xmn1c G VIN n1 GND sg13_hv_nmos w=60u l=0.45u ng=6       ; gate on VIN, see above
+xmd G G VIN VIN sg13_hv_pmos w=28u l=0.4u ng=4           ; 4 units, diode, 1:400 to MP
 
-* INJECTION PAIR
-xmi mid VX VINF VIN sg13_hv_pmos w=5u l=0.4u ng=1     ; MD density at 1/m of its current, m = 4
-xmic na vcp mid VIN sg13_hv_pmos w=10u l=0.4u ng=1    ; holds MI drain still against VIN
-xna na na GND GND sg13_hv_nmos w=5u l=1u ng=1         ; mirror input
-xno ng1 na GND GND sg13_hv_nmos w=20u l=1u ng=4       ; m = 4 copies of MI current
-xnoc G IBN ng1 GND sg13_hv_nmos w=20u l=0.45u ng=4    ; mirror cascode
-xmj G VXL VINF VIN sg13_hv_pmos w=20u l=0.4u ng=2     ; m x MI, sources the DC that the mirror sinks
+* INJECTION
+xmi mid VX VINF VIN sg13_hv_pmos w=7u l=0.4u ng=1        ; 1 unit, m = 4
+xmic na vcp mid VIN sg13_hv_pmos w=14u l=0.4u ng=2       ; holds MI drain about 0.5 V below VINF
+xmj G VXL VINF VIN sg13_hv_pmos w=35u l=0.4u ng=5        ; 5 units, 25% over m x MI
+
+* INJECTION MIRROR
+xnic na vcn nb GND sg13_hv_nmos w=20u l=0.45u ng=2       ; input cascode, matches the output drains
+xnib nb na GND GND sg13_hv_nmos w=16u l=1u ng=2          ; mirror unit
+xno1 s1 na GND GND sg13_hv_nmos w=16u l=1u ng=2
+xno2 s2 na GND GND sg13_hv_nmos w=16u l=1u ng=2
+xno3 s3 na GND GND sg13_hv_nmos w=16u l=1u ng=2
+xno4 s4 na GND GND sg13_hv_nmos w=16u l=1u ng=2
+xnc1 G vcn s1 GND sg13_hv_nmos w=20u l=0.45u ng=2        ; output cascode
+xnc2 G vcn s2 GND sg13_hv_nmos w=20u l=0.45u ng=2
+xnc3 G vcn s3 GND sg13_hv_nmos w=20u l=0.45u ng=2
+xnc4 G vcn s4 GND sg13_hv_nmos w=20u l=0.45u ng=2
 
 * VXL LOW-PASS
-xpr1 prm prm VX VX sg13_hv_pmos w=10u l=0.4u          ; pseudo-resistor, corner far below 1 kHz
-xpr2 prm prm VXL VXL sg13_hv_pmos w=10u l=0.4u        ; wells on the outer nodes keep VXL at VX in DC
-xcxl VXL VINF cap_cmim w=20u l=20u                    ; VXL follows VINF at AC
+* The triode device and its replica diode sit in a well on VX, so their Vth carries no body effect
+* and the corner holds from 10 uA to 20 mA. VX only sees the mismatch between xlps and xlk2.
+xlk1 lpd IBP GND GND sg13_hv_nmos w=0.5u l=20u           ; about 40 nA
+xlpd lpd lpd VINF VIN sg13_hv_pmos w=1u l=4u
+xlps VX lpd VINF VIN sg13_hv_pmos w=1u l=4u              ; returns the replica current to VX
+xlr vrl vrl VX VX sg13_hv_pmos w=10u l=2u                ; replica diode, sets the triode Vsg
+xlk2 vrl IBP GND GND sg13_hv_nmos w=0.5u l=20u           ; matches xlk1
+xlt VXL vrl VX VX sg13_hv_pmos w=0.5u l=20u              ; triode, 1/200 of the replica
+xlc1 VX VX VXL VX sg13_hv_pmos w=0.5u l=2u              ; clamp, keeps VXL within a Vth of VX
+xlc2 VXL VXL VX VX sg13_hv_pmos w=0.5u l=2u              ; clamp, other direction
+xcxl VXL VINF cap_cmim w=36u l=36u                       ; about 2 pF
 .ends ldo_driver

@@ -1,5 +1,5 @@
 * Bodvane pass array
 .subckt ldo_pass VIN VINF G VOUT VX XD
-xmp VOUT G VIN VIN sg13_hv_pmos w=8000u l=0.4u ng=800    ; 400 MD units, Vsd 0.25 V at 20 mA slow cold
-xmr XD VX VINF VIN sg13_hv_pmos w=10u l=0.4u ng=1        ; one MP finger (N = 800), shares MP well
+xmp VOUT G VIN VIN sg13_hv_pmos w=11200u l=0.4u ng=1600   ; 1600 units of 7u x 0.4u, Aint above 10 at fast_hot 1.45 V
+xmr XD VX VINF VIN sg13_hv_pmos w=14u l=0.4u ng=2         ; 2 units, N = 800, shares the MP well
 .ends ldo_pass

@@ -1,0 +1,46 @@
+Bodvane start-up, VIN ramp in 10 us
+.include ../cells/bodvane_core.sp
+.include ../cells/bodvane_ldo.sp
+.include board.inc
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+vref refsrc 0 {vref}
+vrange rangesrc 0 1.2
+xboard supply vin vout refsrc rangesrc bodvane_board
+rload vout 0 1.2k
+
+* The load is a resistor drawing the named current at 1.2 V, because a current sink would drive
+* VOUT negative before VIN rises. Settling is the last time VOUT is outside 1.2 V +-1.5%, from the start of the ramp. Overshoot
+* is the peak above the final value.
+.control
+set num_threads=1
+save vout
+set worst_settle = 0
+set worst_overshoot = 0
+set tags = ( high_1m high_100u low_10u )
+set loads = ( 1.2k 12k 120k )
+foreach index 1 2 3
+  set tag = $tags[$index]
+  alter rload $loads[$index]
+  if $index eq 3
+    alter vrange dc = 0
+  end
+  tran 20n 400u 0 100n
+  let length_out = length(v(vout))
+  let final = v(vout)[length_out - 1]
+  let outside = abs(v(vout) - 1.2) gt 0.018
+  let settle = 1e6*vecmax(time*outside)
+  let overshoot = 100*(vecmax(v(vout)) - final)/1.2
+  echo "settle_us_$tag = $&settle"
+  echo "overshoot_pct_$tag = $&overshoot"
+  if settle gt $worst_settle
+    set worst_settle = "$&settle"
+  end
+  if overshoot gt $worst_overshoot
+    set worst_overshoot = "$&overshoot"
+  end
+end
+echo "settle_us = $worst_settle"
+echo "overshoot_pct = $worst_overshoot"
+.endc
+.end

@@ -1,0 +1,16 @@
+* Bodvane core
+.subckt bodvane_core VIN VINF VOUT GND VREF IBIAS RANGE FBDIV FBEA VXAMP VXGATE
+xbias VIN GND IBIAS RANGE rh rhb ibn_ea ibp_ea ibn_drv ibp_drv ibn_ff ibp_ff ldo_bias
+xea VIN GND VREF FBEA eao ibn_ea ibp_ea rh rhb ldo_ea
+xdriver VIN VINF GND eao g VXGATE ibn_drv ibp_drv rh rhb ldo_driver
+xpass VIN VINF g VOUT VXGATE xd ldo_pass
+xdivider VOUT FBDIV GND ldo_divider
+xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff rh rhb ldo_ffamp
+
+* WIRE ESTIMATES
+xwg g GND cparasitic c=400f          ; gate bus across the pass array
+xwvx VXAMP GND cparasitic c=100f
+xwxd xd GND cparasitic c=100f
+xweao eao GND cparasitic c=50f
+xwvout VOUT GND cparasitic c=1p      ; output bus of the pass array
+.ends bodvane_core
