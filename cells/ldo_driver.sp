@@ -35,15 +35,7 @@ xnc3 G vcn s3 GND sg13_hv_nmos w=20u l=0.45u ng=2
 xnc4 G vcn s4 GND sg13_hv_nmos w=20u l=0.45u ng=2
 
 * VXL LOW-PASS
-* The triode device and its replica diode sit in a well on VX, so their Vth carries no body effect
-* and the corner holds from 10 uA to 20 mA. VX only sees the mismatch between xlps and xlk2.
-xlk1 lpd IBP GND GND sg13_hv_nmos w=0.5u l=20u           ; about 40 nA
-xlpd lpd lpd VINF VIN sg13_hv_pmos w=1u l=4u
-xlps VX lpd VINF VIN sg13_hv_pmos w=1u l=4u              ; returns the replica current to VX
-xlr vrl vrl VX VX sg13_hv_pmos w=10u l=2u                ; replica diode, sets the triode Vsg
-xlk2 vrl IBP GND GND sg13_hv_nmos w=0.5u l=20u           ; matches xlk1
-xlt VXL vrl VX VX sg13_hv_pmos w=0.5u l=20u              ; triode, 1/200 of the replica
-xlc1 VX VX VXL VX sg13_hv_pmos w=0.5u l=2u              ; clamp, keeps VXL within a Vth of VX
-xlc2 VXL VXL VX VX sg13_hv_pmos w=0.5u l=2u              ; clamp, other direction
-xcxl VXL VINF cap_cmim w=36u l=36u                       ; about 2 pF
+* A passive RC with its corner near 1 kHz. MJ's gate follows VINF above it.
+xrxl VX VXL GND rhigh w=0.5u l=5900u                     ; about 16 MOhm
+xcxl VXL VINF cap_cmim w=82u l=82u                       ; 10 pF
 .ends ldo_driver

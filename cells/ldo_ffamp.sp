@@ -4,16 +4,10 @@
 xbn IBN IBN VINF VINF sg13_hv_pmos w=10u l=1u ng=2           ; IBN diode, 1 uA
 xbp IBP IBP GND GND sg13_hv_nmos w=10u l=4u ng=10            ; IBP diode, ten 0.1 uA units
 
-* EAOL FOLLOWER
-* A weak-inversion gm-C follower sets the corner from its tail current and
-* the capacitor. The pair's wells sit on its tail so EAO can reach 0.9 V at 1.45 V.
-xlt ltail IBN VINF VINF sg13_hv_pmos w=0.3u l=44u ng=1       ; low-range tail, 0.8 nA for 80 Hz
-xlh lhigh IBN VINF VINF sg13_hv_pmos w=0.9u l=20u ng=1       ; high-range addition, 3.4 nA for 410 Hz
-xls ltail RHB lhigh VINF sg13_hv_pmos w=1u l=0.5u ng=1       ; range switch, on with RHB low
-xli1 lleft EAO ltail ltail sg13_hv_pmos w=20u l=2u ng=4      ; wide pair, low Vsg for headroom
-xli2 EAOL EAOL ltail ltail sg13_hv_pmos w=20u l=2u ng=4      ; matches xli1
-xlm1 lleft lleft GND GND sg13_hv_nmos w=2u l=8u ng=1         ; long mirror for low offset
-xlm2 EAOL lleft GND GND sg13_hv_nmos w=2u l=8u ng=1          ; matches xlm1
+* EAOL LOW-PASS
+* A passive RC sets the corner (about 500 Hz). The weak-inversion gm-C follower that stood here
+* first kept the top-level operating point from converging.
+xrf EAO EAOL GND rhigh w=0.5u l=5900u                        ; about 16 MOhm
 xcf EAOL GND cap_cmim w=115u l=115u                          ; 20 pF
 
 * IX SINK AND FLOOR
