@@ -1,0 +1,157 @@
+Design review
+=============
+
+The architecture was reviewed against the specification before any circuit was designed, and the
+first cut of the blocks was reviewed again on probe simulations at typical. Every finding is kept
+below with the run or test that now covers it. Severities are those of the review.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 20 mA the Ix sink was gated by EAO, so the loop signal reached G a second time through
+       the replica and the injection pair, doubling the loop gain (crossover near 1.5 MHz,
+       phase margin about 36 degrees).
+     - blocking
+     - The Ix sink and the first-stage bias of the feedforward amplifier take EAOL, a gm-C
+       follower of EAO whose corner (about 80 Hz low range, 400 Hz high range) sits ten times
+       below the crossover at each range's lightest load.
+     - loop bench (phase_margin_high, phase_margin_low) at every corner, and the planted fault
+       ix_sink_on_eao, which must fail phase_margin_high.
+   * - R2
+     - Compensation across MR put the right-half-plane zero gm_MR/Cc below the feedforward
+       amplifier's unity-gain frequency, and at 10 uA the bias floor made the loop unstable.
+     - blocking
+     - Folded first stage with its capacitor returned into the fold node (indirect
+       compensation), first stage biased from EAOL with a floor.
+     - ffamp_loop bench at the least and most load of each range (ffamp_phase_margin).
+   * - R3
+     - The rejection budget at 1 MHz counted only the gate-drain capacitance of MP and missed
+       the correction lagging through the gate pole and the feedthrough of the feedforward
+       compensation.
+     - serious
+     - Budget carries all three terms. The feedforward share is measured by running VINF from
+       a quiet copy of VIN.
+     - psrr_high at every corner, printing 100 kHz, 1 MHz and 10 MHz and ff_share_100k_db,
+       ff_share_1m_db.
+   * - R4
+     - The CI time estimate counted one schematic pass only.
+     - serious
+     - Bench times are recorded from the first run, and .ci/run prints its own duration.
+     - .ci/run duration line; bench times in the README.
+   * - R5
+     - With a 35 dB error amplifier the gate pole sat only two times above crossover.
+     - serious
+     - Error amplifier gain held to 25 to 29 dB, so the loop ratio stays at or below 1/3.
+     - loop bench, crossover and margins printed at every load.
+   * - R6
+     - A mirror-loaded first stage left its output device out of saturation with VX 0.5 to
+       0.7 V below inputs at 1.2 V.
+     - minor
+     - Folded first stage with VX on an NMOS cascode mirror.
+     - ffamp_loop at every corner; operating regions in the feedforward amplifier's block
+       testbench.
+   * - R7
+     - MD carries 1.1 to 1.45 times ILOAD/400 because it sits at its own gate voltage while MP
+       has only the dropout across it, so the quiescent budget was optimistic.
+     - minor
+     - Budget redone with the 1.45 factor. The injection devices and the replica are unit
+       fingers of MP, so their currents follow MD's density.
+     - iq bench (quiescent_high, quiescent_low).
+   * - R8
+     - MI's drain sat on the mirror input, so its own conductance ate part of the 1/Aint signal.
+     - minor
+     - MI is cascoded by a PMOS whose gate follows VIN.
+     - psrr_high with VINF quiet against VINF on VIN.
+
+First-cut review
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The top level's operating point did not converge. The pseudo-resistor midpoints and
+       their wells were held only by leakage, and ngspice fell back to a transient operating
+       point that broke Kirchhoff's laws.
+     - blocking
+     - No pseudo-resistors. EAOL is a gm-C follower and the VXL low-pass a triode PMOS whose
+       gate voltage a bias current sets. Every bench turns the transient fall-back off
+       (optran with zero time), so an operating point that does not converge by iteration,
+       gmin or source stepping voids the run, and checks VOUT before it measures.
+     - every bench at every corner.
+   * - R10
+     - The error amplifier and its bias moved EAO by about 0.09 of the supply ripple in closed
+       loop, which capped rejection at 43 to 45 dB.
+     - blocking
+     - The error amplifier takes its currents from self-cascode sinks and sources, its PMOS
+       biases follow VIN, its input devices are cascoded, and its gain resistor carries no DC.
+     - error amplifier testbench (supply_gain_db_1k, _100k, _1m, input-referred); psrr_high.
+   * - R11
+     - EAOL's corner was 1.4 Hz and set by leakage, so the feedforward gain took about half a
+       second to follow a load step or power-up.
+     - serious
+     - EAOL's corner is set by a bias current from IBIAS (80 Hz low range, 400 Hz high range).
+     - Settling bench of the project's own configuration: not built yet, listed in
+       signoff/pending.
+   * - R12
+     - The injection delivered only about 73% of the gate correction, because MI was a half
+       finger against MD's fingers and MR ran at 85% of MP's density.
+     - serious
+     - MD, MI, MJ and MR are unit fingers of MP (4, 1, 5 and 2 units), every ratio a finger
+       count.
+     - psrr_high and its quiet-VINF variant (ff_share_100k_db, ff_share_1m_db).
+   * - R13
+     - RH and RHB drove nothing in the driver and the feedforward amplifier, and at 10 uA the
+       Ix floor runs MR far denser than MP.
+     - serious
+     - RANGE switches the injection mirror (m = 4 high, 3 low), the EAOL corner and the error
+       amplifier's bias. Range-set replica ratio N: not built yet.
+     - regulation at 10 uA, startup at 10 uA, psrr_low. Regulation with mismatch at 10 uA:
+       listed in signoff/pending.
+   * - R14
+     - After a 20 to 0.1 mA release a reversed MJ excess would hold the pass device on.
+     - serious
+     - MJ is five units against four of m x MI, a 25% excess that MN1 sinks.
+     - Release bench with mismatch: not built yet, listed in signoff/pending.
+   * - R15
+     - Block benches set corners with their own library lines and failed under signoff.
+     - minor
+     - Every bench takes {vdd}, {vref} and {ibias}. The product benches have no corner lines;
+       the block testbenches keep theirs in one CORNER block at the top.
+     - every bench under signoff at five corners.
+   * - R16
+     - With the filters' bias following Ix, power-up at slow_cold took seconds to restore the
+       cancellation.
+     - serious
+     - Both filters are biased from fixed, range-scaled copies of IBIAS. Precharge until VOUT
+       is in regulation: not built yet.
+     - Settling bench: not built yet, listed in signoff/pending.
+   * - R17
+     - With MD two units and MI one, the next MJ was a 50% excess that raised the crossover and
+       cost phase margin.
+     - serious
+     - MD four units, MI one (m = 4), MJ five.
+     - loop bench, both ranges, every corner; iq.
+   * - R18
+     - At slow_hot the error amplifier's residue could add in phase with the pass path's, and
+       a sink sized at typical ran MR too dense at 1.45 V.
+     - serious
+     - Error amplifier budget of -70 dB input-referred. The Ix sink is sized at 1.45 V, and
+       psrr_high prints ix_density_ratio (Ix times N over the pass current).
+     - psrr_high at every corner at 1.45 V.
