@@ -11,10 +11,14 @@ xrf EAO EAOL GND rhigh w=0.5u l=5900u                        ; about 16 MOhm
 xcf EAOL GND cap_cmim w=115u l=115u                          ; 20 pF
 
 * IX SINK AND FLOOR
-* The cascode gate sits on VOUT because no other quiet node is high enough.
+* The cascode gate takes a stacked-diode bias. On VOUT it closed a second loop through the
+* output that kept the top-level operating point from converging.
+xcbs vcb IBN VINF VINF sg13_hv_pmos w=5u l=1u ng=1           ; quarter of the IBN diode
+xcb1 vcb vcb cbm GND sg13_hv_nmos w=4u l=1u ng=1             ; upper diode
+xcb2 cbm cbm GND GND sg13_hv_nmos w=4u l=1u ng=1             ; lower diode, vcb near 1 V
 xns xs EAOL GND GND sg13_hv_nmos w=10u l=1u ng=2             ; two MN1 fingers, MR near MP density at 1.45 V
 xnf xs IBP GND GND sg13_hv_nmos w=1u l=4u ng=1               ; one IBP unit, 0.1 uA floor
-xnc XD VOUT xs GND sg13_hv_nmos w=10u l=0.5u ng=2            ; low Vgs keeps xs up at 27 uA
+xnc XD vcb xs GND sg13_hv_nmos w=10u l=0.5u ng=2            ; low Vgs keeps xs up at 27 uA
 
 * FIRST-STAGE BIAS
 * The pair gets only about Ix/65 so that its zero gm/Cc stays well below the
