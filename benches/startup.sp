@@ -3,7 +3,9 @@ Bodvane start-up, VIN ramp in 10 us
 .include ../cells/bodvane_ldo.sp
 .include board.inc
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+* The ramp is rounded over its last 2 us. A sharp corner at 10 us stopped the fast_cold run on a
+* timestep too small.
+vsupply supply 0 pwl(0 0 9u {0.9*vdd} 10u {0.99*vdd} 11u {vdd})
 vref refsrc 0 {vref}
 vrange rangesrc 0 1.2
 xboard supply vin vout refsrc rangesrc bodvane_board

@@ -31,10 +31,11 @@ xpfb pf pg VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 xpft IBP_FF pg pf VIN sg13_hv_pmos w=16u l=1u ng=4
 
 * RANGE LEVEL SHIFTER
-* RANGE swings only to 1.2 V, so it pulls down against a weak source rather than driving a PMOS gate.
-xlsb ls pg VIN VIN sg13_hv_pmos w=1u l=4u ng=1             ; quarter-unit pull-up, on in the high range only
+* RANGE swings only to 1.2 V, so it pulls down against a resistor rather than driving
+* a PMOS gate. A mirrored pull-up left rb at zero current in the low range, and the operating point
+* failed there at the cold corners.
 xlsn rb RANGE GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-xlsc rb pg ls VIN sg13_hv_pmos w=2u l=1u ng=1
+xlsr VIN rb GND rhigh w=0.5u l=740u                        ; about 2 MOhm, 0.75 uA in the high range
 xi1p RH rb VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 xi1n RH rb GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xi2p RHB RH VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
