@@ -22,9 +22,11 @@ Plan review
        the replica and the injection pair, doubling the loop gain (crossover near 1.5 MHz,
        phase margin about 36 degrees).
      - blocking
-     - The Ix sink and the first-stage bias of the feedforward amplifier take EAOL, a gm-C
-       follower of EAO whose corner (about 80 Hz low range, 400 Hz high range) sits ten times
-       below the crossover at each range's lightest load.
+     - The Ix sink and the first-stage bias of the feedforward amplifier take EAOL, EAO through
+       a 16 MOhm rhigh resistor and 20 pF (corner about 500 Hz). That is ten times below the
+       crossover at the high range's lightest load (10.6 kHz at 0.1 mA, loop bench, typical) but
+       only about two times below the low range's (about 1 kHz at 10 uA), where the Ix floor
+       carries most of Ix.
      - loop bench (phase_margin_high, phase_margin_low) at every corner, and the planted fault
        ix_sink_on_eao, which must fail phase_margin_high.
    * - R2
@@ -90,8 +92,7 @@ First-cut review
        their wells were held only by leakage, and ngspice fell back to a transient operating
        point that broke Kirchhoff's laws.
      - blocking
-     - No pseudo-resistors. EAOL is a gm-C follower and the VXL low-pass a triode PMOS whose
-       gate voltage a bias current sets. Every bench turns the transient fall-back off
+     - No pseudo-resistors. EAOL and VXL are rhigh resistors with MIM capacitors. Every bench turns the transient fall-back off
        (optran with zero time), so an operating point that does not converge by iteration,
        gmin or source stepping voids the run, and checks VOUT before it measures.
      - every bench at every corner.
@@ -106,7 +107,9 @@ First-cut review
      - EAOL's corner was 1.4 Hz and set by leakage, so the feedforward gain took about half a
        second to follow a load step or power-up.
      - serious
-     - EAOL's corner is set by a bias current from IBIAS (80 Hz low range, 400 Hz high range).
+     - EAOL's corner is set by a resistor and a capacitor (about 500 Hz, time constant 0.32 ms),
+       with no leakage path. A bias-current gm-C follower was tried first and kept the
+       operating point from converging.
      - Settling bench of the project's own configuration: not built yet, listed in
        signoff/pending.
    * - R12
@@ -120,8 +123,9 @@ First-cut review
      - RH and RHB drove nothing in the driver and the feedforward amplifier, and at 10 uA the
        Ix floor runs MR far denser than MP.
      - serious
-     - RANGE switches the injection mirror (m = 4 high, 3 low), the EAOL corner and the error
-       amplifier's bias. Range-set replica ratio N: not built yet.
+     - RANGE switches the error amplifier's bias. In the driver, m = 3 and m = 4 gave the same
+       least rejection at 1 mA (60.3 dB, driver testbench) and m = 4 keeps MJ's excess at 25%,
+       so the mirror ratio is not switched. Range-set replica ratio N: not built yet.
      - regulation at 10 uA, startup at 10 uA, psrr_low. Regulation with mismatch at 10 uA:
        listed in signoff/pending.
    * - R14
@@ -139,8 +143,8 @@ First-cut review
      - With the filters' bias following Ix, power-up at slow_cold took seconds to restore the
        cancellation.
      - serious
-     - Both filters are biased from fixed, range-scaled copies of IBIAS. Precharge until VOUT
-       is in regulation: not built yet.
+     - Both filters are passive RC with time constants of 0.16 ms (VXL) and 0.32 ms (EAOL),
+       set neither by Ix nor by leakage. Precharge until VOUT is in regulation: not built yet.
      - Settling bench: not built yet, listed in signoff/pending.
    * - R17
      - With MD two units and MI one, the next MJ was a 50% excess that raised the crossover and

@@ -22,17 +22,61 @@ Top-level operating point
     16 MOhm rhigh resistor with 20 pF, which moves the corner from 80 Hz to about 500 Hz in the
     low range.
 
-- With those changes the high range converges at every load tried at typical, but some loads of
-  the low range and of fast_cold still do not. A stand-in for the feedforward amplifier makes
-  every load converge, and ngspice reports its fold and mirror nodes (nanoamp currents) as the
-  ones that fail. Raising its first-stage floors tenfold, gmin, iteration limits, KLU and nodesets
-  on XD and VOUT did not help. This is open, and the rows it voids are in signoff/pending.
+- With those changes the high range converged at every load tried at typical, but some loads of
+  the low range did not. A stand-in for the feedforward amplifier made every load converge, and
+  ngspice reported its fold and mirror nodes as the ones that failed. Raising its first-stage
+  floors tenfold, gmin, iteration limits, KLU and nodesets on XD and VOUT did not help. The cause
+  was the Ix sink's cascode, whose gate sat on VOUT and closed a second loop through the output.
+  It now takes a stacked-diode bias near 1.4 V, and every load converges at typical in both
+  ranges at 1.45 and 1.65 V.
+- At the cold corners some loads of the low range still did not converge. The range level
+  shifter pulled rb up through a mirrored current source that carried no current in the low
+  range. A resistor pull-up (2 MOhm rhigh) cut the failures at fast_cold and 1.45 V from eight
+  loads in sixteen to one, but at fast_cold and 1.65 V about half still fail with any pull-up
+  tried. This is open, and the rows it voids are in signoff/pending.
+- The start-up run stopped at fast_cold with a timestep too small just after the 10 us corner of
+  the VIN ramp. The ramp is now rounded over its last 2 us.
+
+
+Rejection at 1.45 V
+-------------------
+
+rejection_high_band asks for 50 dB from 10 kHz to 1 MHz at 20 mA and 1.45 V at every corner. The
+least value sits between 0.7 and 0.9 MHz, where the feedforward path adds about 15 dB against
+34 dB at 100 kHz. Attempts, each judged with psrr_high at typical and 1.45 V:
+
+1. The assembled design (commit c288455): 49.3 dB at typical, 47.7 dB at slow_hot, 52.5 dB at
+   typical and 1.55 V (signoff run of that commit).
+2. The error amplifier's mirror widened eightfold so that it balances in the middle of the load
+   range: 47.4 dB. The folding branches are no longer balanced at 20 mA, so less of the supply
+   ripple cancels in the amplifier. Not kept.
+3. The unit finger lengthened from 0.4 to 0.5 um for a higher Aint: 47.8 dB, with the feedforward
+   share at 1 MHz down from 15.4 to 13.8 dB. Not kept.
+
+The regulated diode of the plan has not been tried yet.
 
 Output accuracy
 ---------------
 
-- The error amplifier's gain is held near 27 dB by the loop's gate-pole bound. EAO must move by
-  about 0.3 V as MN1's current goes over three decades from 10 uA to 20 mA, so VOUT moves by about
-  1.5% over the load range. The amplifier balances where MN1 carries its 20 mA current, so the
-  error reaches +1.9% at the light loads at typical (regulation, typical, 1.45 V). Centring the
-  balance on the middle of the load range in decades would halve the largest error. Open.
+output_accuracy asks for 1.5% over both ranges' loads at every corner. The error amplifier's gain
+is held near 27 dB by the loop's gate-pole bound, and EAO must move by about 0.3 V as MN1's
+current goes over three decades from 10 uA to 20 mA, so VOUT moves by about 1.5% over the load
+range at typical and more at the hot corners. The amplifier balances where MN1 carries its 20 mA
+current, so the error reaches +1.9% at light loads at typical and +3.1% at fast_hot (signoff run
+of commit c288455). Attempts:
+
+1. The amplifier's mirror widened eightfold so that it balances where MN1 carries about 5 uA:
+   the largest error at typical fell to 0.86% (regulation, typical, 1.45 V), but rejection fell
+   by 2 dB (attempt 2 above). Not kept, because rejection_high_band is the tighter row.
+
+The start-up settling row fails for the same reason: at 100 uA and 10 uA VOUT settles outside
+1.2 V plus 1.5%.
+
+Start-up overshoot
+------------------
+
+At fast_cold and 1.65 V the start-up at 1 mA overshoots by 5.3% (startup bench, run in a working
+copy of this commit's circuits). The likely cause, not yet confirmed by a probe run, is that MJ's gate
+sits on the VXL capacitor, which is tied to VINF, so it
+holds MJ off while VIN ramps, and the mirror of MI sinks current from G that MN1 cannot oppose.
+The precharge of the plan is not built yet.
