@@ -75,8 +75,10 @@ The start-up settling row fails for the same reason: at 100 uA and 10 uA VOUT se
 Start-up overshoot
 ------------------
 
-At fast_cold and 1.65 V the start-up at 1 mA overshoots by 5.3% (startup bench, run in a working
-copy of this commit's circuits). The likely cause, not yet confirmed by a probe run, is that MJ's gate
-sits on the VXL capacitor, which is tied to VINF, so it
-holds MJ off while VIN ramps, and the mirror of MI sinks current from G that MN1 cannot oppose.
-The precharge of the plan is not built yet.
+startup_overshoot is met in sign-off (1.49% worst, fast_cold). A working run of the startup bench
+with ff transistors at -20 C and 1.65 V but typical resistors and capacitors (a crossing outside
+the five corners, circuits of commit cca9781) overshot by 5.3% at 1 mA. The likely cause, not yet
+confirmed by a probe run, is that MJ's gate sits on the VXL capacitor, which is tied to VINF, so it
+holds MJ off while VIN ramps, and the mirror of MI then sinks current from G that MN1 cannot
+oppose. The precharge of the plan is not built yet, and the case is recorded here until the
+crossings are run.

@@ -34,44 +34,45 @@ plain ngspice decks in benches/, with block testbenches in benches/blocks/.
 
 ## Results
 
-Schematic figures from `signoff run signoff/bodvane.toml` on the circuits and benches of commit c288455, 2026-12-22,
-on 8 cores, which took 305 s. Rejection rows run at 1.45 V at every corner. Rows marked pending are listed in
-signoff/pending with their reasons.
+Schematic figures from `signoff run signoff/bodvane.toml` on the circuits and benches of commit
+cca9781, 2026-12-22, on 8 cores; the whole run took 267 s. Rejection rows run at 1.45 V at every
+corner. Rows marked pending are listed in signoff/pending with their reasons, and the attempts at
+missed rows are in doc/failures.rst.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 49.3 dB (52.5 dB at 1.55 V) | 47.7 dB, slow_hot | pending |
-| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 46.7 dB | 46.5 dB, slow_hot | met |
-| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | no operating point | 55.8 dB, slow_cold (fast_cold: no operating point) | pending |
+| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 49.2 dB (52.4 dB at 1.55 V) | 47.6 dB, slow_hot | pending |
+| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 46.6 dB | 46.5 dB, slow_hot | met |
+| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 56.3 dB | 55.9 dB, fast_cold | met |
 | rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 48.3 dB | typical only | stretch, missed |
-| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 3 of 40 samples without an operating point | pending |
-| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 3 of 40 samples without an operating point | pending |
+| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 45.8 dB least, 6 samples without an operating point | pending |
+| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 0.81% largest, 6 samples without an operating point | pending |
 | output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 1.89% | 3.06%, fast_hot | pending |
-| load_step_undershoot, 2 to 20 mA | at most 30 mV | 9.7 mV | 14.0 mV, fast_hot (slow_cold: no operating point) | pending |
-| quiescent_high, 20 mA | at most 300 uA | 168.7 uA, deck voided by the low-range run | typical only | pending |
-| quiescent_low, 2 mA | at most 60 uA | no operating point | typical only | pending |
+| load_step_undershoot, 2 to 20 mA | at most 30 mV | 9.7 mV | 14.0 mV, fast_hot | met |
+| quiescent_high, 20 mA | at most 300 uA | 172.1 uA | typical only | met |
+| quiescent_low, 2 mA | at most 60 uA | 32.3 uA | typical only | met |
 | ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 52.8 dB | typical only | met |
-| ripple_regulation | at most 1.5% | 0.26% | 0.42%, fast_hot | met |
-| phase_margin_high | at least 45 deg | 57.5 deg, two loads without an operating point | 51.0 deg, slow_cold | pending |
-| phase_margin_low | at least 45 deg | 63.0 deg, two loads without an operating point | 54.6 deg, slow_cold | pending |
-| ffamp_phase_margin | at least 45 deg | 53.6 deg | 51.9 deg, fast_hot (fast_cold: no operating point) | pending |
+| ripple_regulation | at most 1.5% | 0.25% | 0.42%, fast_hot | met |
+| phase_margin_high | at least 45 deg | 57.5 deg | 50.9 deg where measured, slow_cold; loads without an operating point at slow_cold and fast_cold | pending |
+| phase_margin_low | at least 45 deg | 62.9 deg | 54.4 deg where measured, slow_cold; loads without an operating point at slow_cold and fast_cold | pending |
+| ffamp_phase_margin | at least 45 deg | 54.0 deg | 46.5 deg where measured, fast_cold; loads without an operating point at fast_cold | pending |
 | startup_settling | at most 200 us | 400 us (end of run) | 400 us, every corner | pending |
-| startup_overshoot | at most 5% | 0.37% | 1.50%, fast_cold | met |
+| startup_overshoot | at most 5% | 0.37% | 1.49%, fast_cold | met |
 | model_agreement | at most 3 dB | model not built | | pending |
 
 Bench run times from the same run (one corner, one run of the deck):
 
 | Bench | Time at typical |
 |---|---|
-| psrr_high | 8 s |
-| psrr_low | 10 s |
-| loop | 75 s |
-| ffamp_loop | 28 s |
-| regulation | 24 s |
-| load_step | 25 s |
-| iq | 11 s |
-| ripple | 74 s |
-| startup | 24 s |
+| psrr_high | 5 s |
+| psrr_low | 2 s |
+| loop | 39 s |
+| ffamp_loop | 21 s |
+| regulation | 11 s |
+| load_step | 21 s |
+| iq | 9 s |
+| ripple | 63 s |
+| startup | 22 s |
 
 ## Sign-off
 
