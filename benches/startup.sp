@@ -3,9 +3,9 @@ Bodvane start-up, VIN ramp in 10 us
 .include ../cells/bodvane_ldo.sp
 .include board.inc
 
-* The ramp is rounded over its last 2 us. A sharp corner at 10 us stopped the fast_cold run on a
+* The ramp is a raised cosine, because a sharp corner at its top stopped the fast_cold run on a
 * timestep too small.
-vsupply supply 0 pwl(0 0 9u {0.9*vdd} 10u {0.99*vdd} 11u {vdd})
+vsupply supply 0 pwl(0u {0.0000*vdd} 1u {0.0245*vdd} 2u {0.0955*vdd} 3u {0.2061*vdd} 4u {0.3455*vdd} 5u {0.5000*vdd} 6u {0.6545*vdd} 7u {0.7939*vdd} 8u {0.9045*vdd} 9u {0.9755*vdd} 10u {1.0000*vdd})
 vref refsrc 0 {vref}
 vrange rangesrc 0 1.2
 xboard supply vin vout refsrc rangesrc bodvane_board

@@ -94,7 +94,9 @@ First-cut review
      - blocking
      - No pseudo-resistors. EAOL and VXL are rhigh resistors with MIM capacitors. Every bench turns the transient fall-back off
        (optran with zero time), so an operating point that does not converge by iteration,
-       gmin or source stepping voids the run, and checks VOUT before it measures.
+       gmin or source stepping voids the run, and checks VOUT before it measures. Every run
+       carries a 100 GOhm shunt on each node (rshunt), without which some cold-corner operating
+       points did not converge.
      - every bench at every corner.
    * - R10
      - The error amplifier and its bias moved EAO by about 0.09 of the supply ripple in closed

@@ -32,8 +32,12 @@ Top-level operating point
 - At the cold corners some loads of the low range still did not converge. The range level
   shifter pulled rb up through a mirrored current source that carried no current in the low
   range. A resistor pull-up (2 MOhm rhigh) cut the failures at fast_cold and 1.45 V from eight
-  loads in sixteen to one, but at fast_cold and 1.65 V about half still fail with any pull-up
-  tried. This is open, and the rows it voids are in signoff/pending.
+  loads in sixteen to one, but at fast_cold and 1.65 V about half still failed with any pull-up
+  tried. A larger gmin (up to 1e-10 S) did not help. Shunts of 10 GOhm on every internal node of
+  one block at a time, or on the core's bias, range and signal nets, did not help either. A
+  100 GOhm shunt from every node to ground (ngspice's rshunt option, at most 12 pA a node) made
+  every load converge at all five corners and moved no figure at typical by more than 0.02 dB or
+  0.02%. Every bench now runs with it, set once in the sign-off configuration.
 - The start-up run stopped at fast_cold with a timestep too small just after the 10 us corner of
   the VIN ramp. The ramp is now rounded over its last 2 us.
 
