@@ -34,10 +34,11 @@ plain ngspice decks in benches/, with block testbenches in benches/blocks/.
 
 ## Results
 
-Schematic figures from `signoff run signoff/bodvane.toml` on the circuits and benches of commit
-cca9781, 2026-12-22, on 8 cores; the whole run took 267 s. Rejection rows run at 1.45 V at every
-corner. Rows marked pending are listed in signoff/pending with their reasons, and the attempts at
-missed rows are in doc/failures.rst.
+Schematic figures from the sign-off run of `.ci/run` on a clean clone of commit cf5e864,
+2026-12-22, on 8 cores; the whole CI run took 344 s. Rejection rows run at 1.45 V at every corner.
+Rows marked pending are listed in signoff/pending with their reasons, and the attempts at missed
+rows are in doc/failures.rst. The planted fault ix_sink_on_eao (the Ix sink's gate on EAO) is
+caught: phase_margin_high falls to 35 deg at slow_cold under it.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -45,34 +46,34 @@ missed rows are in doc/failures.rst.
 | rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 46.6 dB | 46.5 dB, slow_hot | met |
 | rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 56.3 dB | 55.9 dB, fast_cold | met |
 | rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 48.3 dB | typical only | stretch, missed |
-| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 45.8 dB least, 6 samples without an operating point | pending |
-| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 0.81% largest, 6 samples without an operating point | pending |
-| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 1.89% | 3.06%, fast_hot | pending |
-| load_step_undershoot, 2 to 20 mA | at most 30 mV | 9.7 mV | 14.0 mV, fast_hot | met |
-| quiescent_high, 20 mA | at most 300 uA | 172.1 uA | typical only | met |
-| quiescent_low, 2 mA | at most 60 uA | 32.3 uA | typical only | met |
-| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 52.8 dB | typical only | met |
+| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 45.8 dB least of 34, 6 samples without an operating point | pending |
+| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 0.81% largest of 34, 6 samples without an operating point | pending |
+| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 1.88% | 3.04%, fast_hot | pending |
+| load_step_undershoot, 2 to 20 mA | at most 30 mV | 9.7 mV | 13.9 mV, fast_hot | met |
+| quiescent_high, 20 mA | at most 300 uA | 172.0 uA | typical only | met |
+| quiescent_low, 2 mA | at most 60 uA | 32.4 uA | typical only | met |
+| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 52.7 dB | typical only | met |
 | ripple_regulation | at most 1.5% | 0.25% | 0.42%, fast_hot | met |
-| phase_margin_high | at least 45 deg | 57.5 deg | 50.9 deg where measured, slow_cold; loads without an operating point at slow_cold and fast_cold | pending |
-| phase_margin_low | at least 45 deg | 62.9 deg | 54.4 deg where measured, slow_cold; loads without an operating point at slow_cold and fast_cold | pending |
-| ffamp_phase_margin | at least 45 deg | 54.0 deg | 46.5 deg where measured, fast_cold; loads without an operating point at fast_cold | pending |
+| phase_margin_high | at least 45 deg | 57.4 deg | 50.9 deg, slow_cold | met |
+| phase_margin_low | at least 45 deg | 62.7 deg | 54.2 deg, slow_cold | met |
+| ffamp_phase_margin | at least 45 deg | 54.0 deg | 46.5 deg, fast_cold | met |
 | startup_settling | at most 200 us | 400 us (end of run) | 400 us, every corner | pending |
-| startup_overshoot | at most 5% | 0.37% | 1.49%, fast_cold | met |
+| startup_overshoot | at most 5% | 0.38% | 2.07%, fast_cold | met |
 | model_agreement | at most 3 dB | model not built | | pending |
 
 Bench run times from the same run (one corner, one run of the deck):
 
 | Bench | Time at typical |
 |---|---|
-| psrr_high | 5 s |
-| psrr_low | 2 s |
-| loop | 39 s |
-| ffamp_loop | 21 s |
-| regulation | 11 s |
-| load_step | 21 s |
-| iq | 9 s |
-| ripple | 63 s |
-| startup | 22 s |
+| psrr_high | 10 s |
+| psrr_low | 6 s |
+| loop | 53 s |
+| ffamp_loop | 31 s |
+| regulation | 21 s |
+| load_step | 30 s |
+| iq | 14 s |
+| ripple | 87 s |
+| startup | 33 s |
 
 ## Sign-off
 
