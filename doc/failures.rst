@@ -36,10 +36,13 @@ Top-level operating point
   tried. A larger gmin (up to 1e-10 S) did not help. Shunts of 10 GOhm on every internal node of
   one block at a time, or on the core's bias, range and signal nets, did not help either. A
   100 GOhm shunt from every node to ground (ngspice's rshunt option, at most 12 pA a node) made
-  every load converge at all five corners and moved no figure at typical by more than 0.02 dB or
-  0.02%. Every bench now runs with it, set once in the sign-off configuration.
+  every load of every bench converge at the five corners (CI run of commit cf5e864) and moved no
+  figure at typical by more than 0.02 dB or 0.02%. Every bench now runs with it, set once in the
+  sign-off configuration. 6 of the 40 mismatch samples at slow_cold still do not converge; that
+  is open and listed.
 - The start-up run stopped at fast_cold with a timestep too small just after the 10 us corner of
-  the VIN ramp. The ramp is now rounded over its last 2 us.
+  the VIN ramp, and again after the corner was rounded over 2 us. The ramp is now a raised
+  cosine over 10 us.
 
 
 Rejection at 1.45 V
