@@ -12,8 +12,8 @@ xboard supply vin vout refsrc rangesrc bodvane_board
 rload vout 0 1.2k
 
 * The load is a resistor drawing the named current at 1.2 V, because a current sink would drive
-* VOUT negative before VIN rises. Settling is the last time VOUT is outside 1.2 V +-1.5%, from the start of the ramp. Overshoot
-* is the peak above the final value.
+* VOUT negative before VIN rises. Settling is the last time VOUT is outside 1.2 V +-1.5%, from
+* the start of the ramp. Overshoot is the peak above the final value.
 .control
 set num_threads=1
 save vout
