@@ -5,7 +5,7 @@ xea VIN GND VREF FBEA eao ibn_ea ibp_ea rh rhb ldo_ea
 xdriver VIN VINF GND eao g VXGATE ibn_drv ibp_drv rh rhb ldo_driver
 xpass VIN VINF g VOUT VXGATE xd ldo_pass
 xdivider VOUT FBDIV GND ldo_divider
-xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff rh rhb ldo_ffamp
+xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff ldo_ffamp
 
 * WIRE ESTIMATES
 xwg g GND cparasitic c=400f          ; gate bus across the pass array

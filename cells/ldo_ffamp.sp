@@ -1,4 +1,4 @@
-.subckt ldo_ffamp VINF GND VOUT EAO VX XD IBN IBP RH RHB
+.subckt ldo_ffamp VINF GND VOUT EAO VX XD IBN IBP
 
 * BIAS TERMINATIONS
 xbn IBN IBN VINF VINF sg13_hv_pmos w=10u l=1u ng=2           ; IBN diode, 1 uA
