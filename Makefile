@@ -1,11 +1,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := psrr_high psrr_low loop ffamp_loop regulation load_step iq ripple startup
+BENCHES := psrr_high psrr_low loop ffamp_loop regulation load_step iq ripple startup release settling
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out %_png.py,$(wildcard layout/*.py)))
 export PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: typical test signoff pending
+.PHONY: typical test signoff pending gds pictures
 
 # Every bench of the regulator at the typical corner, figures only
-typical:
+typical: gds
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim signoff/bodvane.toml $$bench --corner typical --samples 0; \
 	done
@@ -13,7 +15,7 @@ typical:
 # Whole sign-off on every configuration, then the open items
 test: pending signoff
 
-signoff: build
+signoff: build gds
 	@set -e; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
@@ -25,3 +27,14 @@ pending:
 
 build:
 	mkdir -p build
+
+# Drawn blocks, built from their scripts and never committed
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT) $<
+
+# Layout pictures for doc/
+pictures: gds
+	@set -e; for script in layout/*_png.py; do $(KLAYOUT) $$script; done

@@ -9,8 +9,6 @@ xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff ldo_ffamp
 
 * WIRE ESTIMATES
 xwg g GND cparasitic c=400f          ; gate bus across the pass array
-xwvx VXAMP GND cparasitic c=100f
-xwxd xd GND cparasitic c=100f
 xweao eao GND cparasitic c=50f
 xwvout VOUT GND cparasitic c=1p      ; output bus of the pass array
 .ends bodvane_core

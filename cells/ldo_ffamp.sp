@@ -32,8 +32,8 @@ xpb1 pbk vpc VINF VINF sg13_hv_pmos w=1u l=4u ng=1           ; self-cascode top,
 xpb2 vpc vpc pbk VINF sg13_hv_pmos w=2.5u l=0.4u ng=1        ; wide diode, sets fold headroom
 
 * INPUT PAIR
-xnip foldl XD tail GND sg13_hv_nmos w=2u l=1u ng=1           ; weak inversion up to 20 mA
-xnim foldr VOUT tail GND sg13_hv_nmos w=2u l=1u ng=1         ; matches xnip
+xnip foldl XD tail GND sg13_hv_nmos w=2u l=1u ng=2           ; weak inversion up to 20 mA
+xnim foldr VOUT tail GND sg13_hv_nmos w=2u l=1u ng=2         ; matches xnip
 
 * FOLDED CASCODE
 xpfl foldl vpc VINF VINF sg13_hv_pmos w=5u l=4u ng=5         ; 5x xpb1, long for output resistance
@@ -42,9 +42,9 @@ xpcl mirl vpc foldl VINF sg13_hv_pmos w=10u l=0.4u ng=4      ; 4x xpb2
 xpcr VX vpc foldr VINF sg13_hv_pmos w=10u l=0.4u ng=4        ; matches xpcl
 
 * NMOS SELF-CASCODE MIRROR
-xnml mirs mirl GND GND sg13_hv_nmos w=1u l=2u ng=1           ; weak bottom device
+xnml mirs mirl GND GND sg13_hv_nmos w=1u l=2u ng=2           ; weak bottom device
 xncl mirl mirl mirs GND sg13_hv_nmos w=10u l=1u ng=2         ; 20x bottom strength
-xnmr outs mirl GND GND sg13_hv_nmos w=1u l=2u ng=1           ; matches xnml
+xnmr outs mirl GND GND sg13_hv_nmos w=1u l=2u ng=2           ; matches xnml
 xncr VX mirl outs GND sg13_hv_nmos w=10u l=1u ng=2           ; matches xncl
 
 * COMPENSATION
