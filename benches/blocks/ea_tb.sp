@@ -11,26 +11,35 @@ ldo_ea error amplifier testbench
 .csparam vref_v={vref}
 .csparam ibias_a={ibias}
 .include ../../cells/ldo_ea.sp
+.include ../../cells/ldo_bias.sp
 
 * SUPPLY
 vsup supply 0 {vdd} ac 0
 lsup supply supply_wire 1n
 rsup supply_wire vin 0.1
+vsup_ea vin vin_ea 0 $ the amplifier's own supply current
 
 * INPUTS
 vref_src vref_src 0 {vref} ac 1
 rref vref_src vref 1k
-vfb_src fb_src 0 {vref}
+vfb_src fb_src 0 {vref} ac 0
 rfb fb_src fb 75k $ divider source impedance
 
 * BIAS
-* Ideal stand-ins for ldo_bias. RH and RHB follow VIN, ripple included.
-iibn ibn 0 {ibias}
-iibp vin ibp {ibias}
-erh rh 0 vin 0 1
-erhb rhb 0 vin 0 0
+ibias_src vin ib {ibias}
+vrange range_src 0 1.2
+rrange range_src range 1k
+xbias vin 0 ib range rh rhb ibn ibp ibn_drv ibp_drv ibn_ff ibp_ff ldo_bias
 
-xea vin 0 vref fb eao ibn ibp rh rhb ldo_ea
+* OTHER BIAS LOADS
+* The driver's and the feedforward amplifier's outputs end in copies of those blocks' own
+* diodes, so every bias branch carries its current and couples to VIN as in the core.
+xdrv_ibn ibn_drv ibn_drv vin vin sg13_hv_pmos w=4u l=2u
+xdrv_ibp ibp_drv ibp_drv 0 0 sg13_hv_nmos w=1u l=2u
+xff_ibn ibn_ff ibn_ff vin vin sg13_hv_pmos w=10u l=1u ng=2
+xff_ibp ibp_ff ibp_ff 0 0 sg13_hv_nmos w=10u l=4u ng=10
+
+xea vin_ea 0 vref fb eao ibn ibp rh rhb ldo_ea
 
 * LOAD
 vmn1_drain mn1_drain 0 0.5
@@ -43,14 +52,13 @@ foreach high_range 1 0
   set range = high
   if $high_range = 0
     set range = low
-    alter erh gain = 0
-    alter erhb gain = 1
+    alter vrange dc = 0
   end
 
   * OPERATING POINT
   op
   let eao_balanced_v = v(eao)
-  let iq_ua = -i(vsup)*1e6 - 2*ibias_a*1e6
+  let iq_ua = i(vsup_ea)*1e6 - ibias_a*1e6
   echo eao_balanced_v_$range = $&eao_balanced_v
   echo iq_ua_$range = $&iq_ua
 
@@ -78,6 +86,35 @@ foreach high_range 1 0
   echo supply_gain_db_1m_$range = $&supply_gain_db_1m
   echo supply_gain_db_worst_$range = $&supply_gain_db_worst
   alter vsup ac = 0
+
+  * INPUT-REFERRED SUPPLY REJECTION
+  * EAO per volt of VIN over EAO per volt across the input pins, both from 10 Hz.
+  alter vref_src acmag = 0.5
+  alter vfb_src acmag = 0.5
+  alter vfb_src acphase = 180
+  ac dec 20 10 10meg
+  let diff_gain = v(eao)/(v(vref) - v(fb))
+  set diff_plot = $curplot
+  alter vref_src ac = 0
+  alter vfb_src acmag = 0
+  alter vsup ac = 1
+  ac dec 20 10 10meg
+  let vin_gain = v(eao)/v(vin)
+  let vin_gain_db = db(vin_gain)
+  let diff_gain_db = db({$diff_plot}.diff_gain)
+  let vin_rejection = vin_gain_db - diff_gain_db
+  meas ac vin_rejection_worst max vin_rejection from=10 to=1meg
+  meas ac vin_gain_db_100k find vin_gain_db at=100k
+  meas ac vin_gain_db_1m find vin_gain_db at=1meg
+  meas ac diff_gain_db_100k find diff_gain_db at=100k
+  meas ac diff_gain_db_1m find diff_gain_db at=1meg
+  echo ea_vin_rejection_db_$range = $&vin_rejection_worst
+  echo ea_vin_gain_db_100k_$range = $&vin_gain_db_100k
+  echo ea_vin_gain_db_1m_$range = $&vin_gain_db_1m
+  echo ea_diff_gain_db_100k_$range = $&diff_gain_db_100k
+  echo ea_diff_gain_db_1m_$range = $&diff_gain_db_1m
+  set vin_rejection_{$range} = "$&vin_rejection_worst"
+  alter vsup ac = 0
   alter vref_src ac = 1
 
   * DC TRANSFER
@@ -101,6 +138,12 @@ foreach high_range 1 0
   echo gain_db_bottom_$range = $&gain_db_bottom
   echo gain_db_top_$range = $&gain_db_top
 end
+
+let vin_rejection = $vin_rejection_high
+if $vin_rejection_low > $vin_rejection_high
+  let vin_rejection = $vin_rejection_low
+end
+echo ea_vin_rejection_db = $&vin_rejection
 .endc
 
 .end
