@@ -13,7 +13,14 @@ lbond VOUT cap1 1n
 resr cap1 cap2 10m
 lesl cap2 cap3 0.5n
 cout cap3 0 1u
+dclamp 0 VOUT loadclamp
 .ends bodvane_output
+
+* LOAD CLAMP
+* The loads are ideal current sinks. While the operating point is searched they can pull VOUT
+* tens of volts below ground, and Newton did not come back from there in some mismatch samples.
+* The diode stops them near -0.7 V and is reverse-biased by VOUT in every result.
+.model loadclamp d is=1e-15
 
 * BOARD
 * IBIAS is drawn from the die's VIN, so it counts in the quiescent current.
