@@ -20,6 +20,7 @@ xcasc_n_diode casc_n casc_n GND GND sg13_hv_nmos w=0.3u l=10u ng=1 $ weak diode,
 xinput_casc_src input_casc IBN VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ one PMOS unit
 xinput_casc_diode input_casc input_casc input_casc_low GND sg13_hv_nmos w=0.3u l=2u ng=1 $ denser than the cascodes
 xinput_casc_res input_casc_low tail GND rppd w=0.5u l=500u $ about 260 kOhm, drain headroom
+xinput_casc_cap input_casc GND cap_cmim w=26u l=26u $ 1 pF, keeps the feed's ripple out of the tail
 
 * TAIL
 xtail tail IBP GND GND sg13_hv_nmos w=9u l=2u ng=9 $ 2 uA pair plus the cascode bias
@@ -45,8 +46,9 @@ xfold_ref_switch fold_ref RHB fold_ref_high VIN sg13_hv_pmos w=4u l=0.45u ng=1 $
 xfold_fb_switch fold_fb RHB fold_fb_high VIN sg13_hv_pmos w=4u l=0.45u ng=1 $ range switch
 
 * FOLDING CASCODES
-xcasc_ref mirror casc_p fold_ref VIN sg13_hv_pmos w=4u l=0.5u ng=1 $ small, matches xcasc_fb
-xcasc_fb EAO casc_p fold_fb VIN sg13_hv_pmos w=4u l=0.5u ng=1 $ small drain capacitance on EAO
+* Each cascode sits in its own well, tied to its source, so its threshold does not move with VIN.
+xcasc_ref mirror casc_p fold_ref fold_ref sg13_hv_pmos w=4u l=0.5u ng=1 $ small, matches xcasc_fb
+xcasc_fb EAO casc_p fold_fb fold_fb sg13_hv_pmos w=4u l=0.5u ng=1 $ small drain capacitance on EAO
 
 * OUTPUT MIRROR
 xmirror_casc_ref mirror casc_n mirror_low_ref GND sg13_hv_nmos w=2u l=0.5u ng=1 $ small, matches xmirror_casc_fb
@@ -58,18 +60,23 @@ xmirror_fb_high mirror_high_fb mirror GND GND sg13_hv_nmos w=1.2u l=2.5u ng=4 $ 
 xmirror_ref_switch mirror_low_ref RH mirror_high_ref GND sg13_hv_nmos w=1u l=0.45u ng=1 $ range switch
 xmirror_fb_switch mirror_low_fb RH mirror_high_fb GND sg13_hv_nmos w=1u l=0.45u ng=1 $ range switch
 
+* BALANCE REFERENCE
+* The gain resistor returns to a replica of MN1 rather than to the mirror gate, so a common-mode
+* change in the fold or tail currents stays off EAO. EAO rests at the replica's gate voltage.
+xbal_src bal_top IBN VIN VIN sg13_hv_pmos w=8u l=2u ng=4 $ 4 PMOS units, 1 uA
+xbal_cas balance casc_p bal_top VIN sg13_hv_pmos w=4u l=0.5u ng=1 $ small drain capacitance on the reference
+xbal_diode balance balance GND GND sg13_hv_nmos w=6u l=1u ng=1 $ MN1 density at 5 uA, centres the load range
+
 * GAIN RESISTOR
-* The load returns to the mirror gate, so no DC current flows in it at balance
-* and EAO rests at the mirror gate voltage, which copies MN1 at 100 uA.
-xgain EAO gain_mid GND rppd w=0.5u l=1060u $ about 550 kOhm, high range gain
-xgain_low gain_mid mirror GND rppd w=0.5u l=2500u $ adds about 1.3 MOhm for the low range
+xgain EAO gain_mid GND rppd w=0.5u l=530u $ about 275 kOhm, high range gain
+xgain_low gain_mid balance GND rppd w=0.5u l=1250u $ adds about 650 kOhm for the low range
 
 * RANGE SWITCH OF THE GAIN RESISTOR
 * The switch is a PMOS with a quiet gate. RH would put the supply ripple on the
-* mirror gate through the switch capacitance.
+* balance reference through the switch capacitance.
 xrange_src range_top IBN VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ one PMOS unit
 xrange_cas range_gate casc_p range_top VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ cascode of the unit
-xrange_clamp range_gate range_gate GND GND sg13_hv_nmos w=0.3u l=8u ng=1 $ off level at or above the mirror gate
+xrange_clamp range_gate range_gate GND GND sg13_hv_nmos w=0.3u l=8u ng=1 $ off level at or above the reference
 xrange_pull range_gate RH GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ pulls the gate low in the high range
-xgain_switch gain_mid range_gate mirror mirror sg13_hv_pmos w=10u l=0.45u ng=2 $ wide for low resistance, well on the mirror gate
+xgain_switch gain_mid range_gate balance balance sg13_hv_pmos w=10u l=0.45u ng=2 $ wide for low resistance, well on the reference
 .ends
