@@ -4,10 +4,10 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out %_png.py,$(wildca
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: typical test signoff pending gds pictures
+.PHONY: typical test signoff pending gds pictures extracted
 
 # Every bench of the regulator at the typical corner, figures only
-typical: gds
+typical: gds extracted
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim signoff/bodvane.toml $$bench --corner typical --samples 0; \
 	done
@@ -15,7 +15,7 @@ typical: gds
 # Whole sign-off on every configuration, then the open items
 test: pending signoff
 
-signoff: build gds
+signoff: build gds extracted
 	@set -e; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
@@ -34,6 +34,13 @@ gds: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT) $<
+
+# The pass array's extraction with its parallel fingers merged, simulated in the regulator
+extracted: build/extracted/ldo_pass.merged.spice
+
+build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds scripts/merge_fingers.py
+	signoff extract signoff/ldo_pass.toml ldo_pass
+	python3 scripts/merge_fingers.py build/extracted/ldo_pass.spice cells/ldo_pass.sp $@
 
 # Layout pictures for doc/
 pictures: gds

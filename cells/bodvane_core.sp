@@ -8,7 +8,7 @@ xdivider VOUT FBDIV GND ldo_divider
 xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff ldo_ffamp
 
 * WIRE ESTIMATES
-xwg g GND cparasitic c=400f          ; gate bus across the pass array
+* The bus from the error amplifier to the driver and the feedforward amplifier, which are not
+* drawn together. The drawn blocks carry their own wiring.
 xweao eao GND cparasitic c=50f
-xwvout VOUT GND cparasitic c=1p      ; output bus of the pass array
 .ends bodvane_core
