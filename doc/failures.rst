@@ -38,8 +38,17 @@ Top-level operating point
   100 GOhm shunt from every node to ground (ngspice's rshunt option, at most 12 pA a node) made
   every load of every bench converge at the five corners (CI run of commit cf5e864) and moved no
   figure at typical by more than 0.02 dB or 0.02%. Every bench now runs with it, set once in the
-  sign-off configuration. 6 of the 40 mismatch samples at slow_cold still do not converge; that
-  is open and listed.
+  sign-off configuration.
+- 6 of the 40 mismatch samples at slow_cold still did not converge in psrr_high, and 7 in
+  regulation. Nodesets at the core's nets and the driver's internal nodes made one failing
+  sample converge only with the nominal solution to seven digits, and rounded values did not, so
+  they were not kept. Plain Newton first, fixed gmin or source steps (20 to 100), higher
+  iteration limits, KLU, a looser or tighter gmin and a 10 GOhm shunt did not help either. The
+  log's last iterate showed the cause: the 20 mA load, an ideal current sink, had pulled VOUT to
+  -22.9 V while the pass device was off, and Newton did not come back from there. A diode from
+  ground to VOUT in the bench fixture stops the sinks near -0.7 V and is reverse-biased in every
+  result. With it, every sample converged (psrr_high at slow_cold, 40 samples, signoff sim of
+  commit d3bf4fb's fixture).
 - The start-up run stopped at fast_cold with a timestep too small just after the 10 us corner of
   the VIN ramp, and again after the corner was rounded over 2 us. The ramp is now a raised
   cosine over 10 us.
@@ -60,6 +69,14 @@ least value sits between 0.7 and 0.9 MHz, where the feedforward path adds about 
 3. The unit finger lengthened from 0.4 to 0.5 um for a higher Aint: 47.8 dB, with the feedforward
    share at 1 MHz down from 15.4 to 13.8 dB. Not kept.
 
+4. The error amplifier reworked (commit 69977f4): its gain resistor returns to a replica of MN1
+   instead of the mirror gate, so a common-mode change in its fold and tail currents stays off
+   EAO, its bias sinks and sources are cascoded and fed from a low-passed copy of IBIAS, and its
+   fold cascodes sit in their own wells. Its input-referred supply figure went from -67.5 to
+   -84.0 dB at typical and from -63.5 to -73.9 dB at slow_hot (error amplifier testbench), and
+   rejection_high_band rose to 50.6 dB at typical and 49.4 dB at slow_hot (psrr_high, signoff
+   sim, schematic pass array).
+
 The regulated diode of the plan has not been tried yet.
 
 Output accuracy
@@ -76,8 +93,27 @@ of commit c288455). Attempts:
    the largest error at typical fell to 0.86% (regulation, typical, 1.45 V), but rejection fell
    by 2 dB (attempt 2 above). Not kept, because rejection_high_band is the tighter row.
 
-The start-up settling row fails for the same reason: at 100 uA and 10 uA VOUT settles outside
+2. The error amplifier's rework (attempt 4 above) also moves its balance point: EAO now rests at
+   the gate voltage of an MN1 replica at 5 uA, the middle of MN1's range on a log scale, so the
+   load-regulation error is centred. The largest error fell to 0.77% at typical, 1.04% at
+   slow_hot and 1.26% at fast_hot (regulation, signoff sim, schematic pass array).
+
+The start-up settling row failed for the same reason: at 100 uA and 10 uA VOUT settles outside
 1.2 V plus 1.5%.
+
+Release with mismatch
+---------------------
+
+The release bench (20 to 0.1 mA in 1 us, 1.65 V) with 40 samples at slow_cold, in the CI run of
+commit 99a9702, left VOUT at VIN in 3 samples (13, 18 and 28) about 1 to 2 ms after the release.
+A probe run of sample 18 showed the sequence. For the first millisecond VOUT sits 6 mV low, G is
+near 1.04 V and the pass device is almost off. Ix falls with EAOL (0.89 to 0.79 V), and XD drifts
+55 mV above VOUT, because the feedforward amplifier's tail follows Ix down to its floor and is too
+weak to follow. Then VX falls to 0.27 V while VXL, on its 0.16 ms low-pass, stays at 0.65 V, so
+m x MI sinks more from G than MJ sources. The error amplifier has turned MN1 off, so nothing
+opposes it, G falls to 0.63 V and VOUT rises to VIN. The feedforward amplifier reinforces the
+climb, because its VOUT input rises with the output. MJ's 25% excess holds only while VX and VXL
+agree. No fix has been tried yet, so the row stays pending.
 
 Start-up overshoot
 ------------------
