@@ -17,6 +17,12 @@ xmn1 n1 EAO GND GND sg13_hv_nmos w=30u l=1u ng=6         ; fixed by the error am
 xmn1c G VIN n1 GND sg13_hv_nmos w=60u l=0.45u ng=6       ; gate on VIN, see above
 xmd G G VIN VIN sg13_hv_pmos w=28u l=0.4u ng=4           ; 4 units, diode, 1:400 to MP
 
+* G PULL-UP
+* A standing pull-up keeps MN1 conducting at the lightest load. For about 1 ms after power-up Ix
+* rises, VXL lags VX and the mirror outruns MJ by up to 0.2 uA. With MN1 off nothing held G up,
+* and at 10 uA VOUT drifted 14 mV above its settled value.
+xpull G IBN VIN VIN sg13_hv_pmos w=1u l=2u               ; 0.25 uA, above the mirror's excess
+
 * INJECTION
 xmi mid VX VINF VIN sg13_hv_pmos w=7u l=0.4u ng=1        ; 1 unit, m = 4
 xmic na vcp mid VIN sg13_hv_pmos w=14u l=0.4u ng=2       ; holds MI drain about 0.5 V below VINF

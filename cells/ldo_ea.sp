@@ -27,12 +27,21 @@ xtail tail IBP GND GND sg13_hv_nmos w=9u l=2u ng=9 $ 2 uA pair plus the cascode 
 xtail_high tail_high IBP GND GND sg13_hv_nmos w=22u l=2u ng=22 $ 5.5 uA more in the high range
 xtail_switch tail RH tail_high GND sg13_hv_nmos w=2u l=0.45u ng=1 $ range switch
 
+* SOFT START
+* VREF reaches the input pair through a 25 us low-pass, so VOUT rises with the filtered reference
+* and the pass device never has to cut a full-on inrush at 1.2 V. The clamp's gate and well are on
+* VIN. At power-up it holds the filtered node near its threshold until VIN rises, because the
+* operating point at VIN = 0 would otherwise start the capacitor at VREF.
+xsoft_res VREF vref_soft GND rhigh w=0.5u l=1475u $ about 4 MOhm, short for little leakage drop
+xsoft_cap vref_soft GND cap_cmim w=63u l=63u $ 6 pF, VOUT in band about 100 us after power-up
+xsoft_clear GND VIN vref_soft VIN sg13_hv_pmos w=1u l=1u ng=1 $ small, off once VIN is up
+
 * INPUT PAIR
 * The fold nodes follow VIN, and through the input Cgd they would put ripple on
 * FB, which sits on 75 kOhm. The cascodes hold the input drains still. Keep them
 * narrow, because their drain capacitance to ground draws ripple current from
 * the fold nodes into the mirror.
-xinput_ref drain_ref VREF tail GND sg13_hv_nmos w=40u l=0.5u ng=8 $ weak inversion for gm
+xinput_ref drain_ref vref_soft tail GND sg13_hv_nmos w=40u l=0.5u ng=8 $ weak inversion for gm
 xinput_fb drain_fb FB tail GND sg13_hv_nmos w=40u l=0.5u ng=8 $ matches xinput_ref
 xinput_casc_ref fold_ref input_casc drain_ref GND sg13_hv_nmos w=4u l=0.5u ng=1 $ keeps fold ripple off VREF
 xinput_casc_fb fold_fb input_casc drain_fb GND sg13_hv_nmos w=4u l=0.5u ng=1 $ keeps fold ripple off FB
