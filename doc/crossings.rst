@@ -424,3 +424,39 @@ Open points
   and the error amplifier misses its -70 dB budget at 1 MHz at every corner.
 - The cells in the working tree have changed since these runs (bodvane_core and ldo_driver),
   so the top-level and driver figures belong to commit a31c346.
+
+Final design
+------------
+
+The runs above were made before the error amplifier was reworked, the soft start and the
+pull-up on G were added, and the pass array and the feedforward amplifier were drawn. The
+top-level crossings and the error amplifier's and driver's testbenches were run once more on the
+cells of commit 52e4097, with both drawn blocks extracted as in sign-off. The top-level decks are
+copies of that commit's CI run's assembled ``typical_vdd_1.45`` decks with only the ``.lib``
+corner lines and ``.temp`` changed, run with ``ngspice -b run.sp``. Every operating point
+converged without the transient fall-back.
+
+======================================  ==========  ==========  ==========  ==========
+Figure (limit), VIN 1.45 V              ss/bcs -20  ss/bcs 100  ff/wcs -20  ff/wcs 100
+======================================  ==========  ==========  ==========  ==========
+rej_10k_1m_db (at least 50 dB)          53.68       52.13       54.22       52.10
+rej_10m_db (at least 40 dB)             49.06       47.68       49.18       48.07
+regulation vout_error_pct (at most 1.5) 0.757       1.294       0.564       0.934
+======================================  ==========  ==========  ==========  ==========
+
+Every crossing meets its limits. The block testbenches, run the same way from corner copies:
+
+=============================  ================  ================  ===============
+Figure                         typical 1.55 V    slow_cold 1.45 V  fast_hot 1.45 V
+=============================  ================  ================  ===============
+ea_tb gain_db_high / low       29.2 / 27.9       30.7 / 29.3       27.1 / 25.8
+ea_tb ea_vin_rejection_db      -69.2             -65.1             -66.8
+driver_tb aint_mp_high         42.6              19.7              13.7
+driver_tb rej_10k_1m_db_high   58.07             57.03             55.35
+driver_tb rej_10m_db_high      53.21             51.31             51.15
+=============================  ================  ================  ===============
+
+The error amplifier's supply figure misses the review's -70 dB budget at all three. The soft
+start's clamp couples VIN into the filtered reference node (see the design review, R10). The
+feedforward amplifier's testbench was not run again, because its deck still addresses devices of
+the earlier follower and the drawn block is judged by its own configuration instead.

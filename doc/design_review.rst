@@ -111,9 +111,13 @@ First-cut review
        so a common-mode change of the fold and tail currents stays off EAO. The amplifier's
        sinks and sources are cascoded and fed from a low-passed copy of IBIAS, and its input
        devices and fold cascodes are cascoded or sit in their own wells. With the real bias
-       cell, ea_vin_rejection_db (worst of both ranges, 10 Hz to 1 MHz) is -84.0 dB at typical,
-       -74.1 at slow_cold, -73.9 at slow_hot, -82.4 at fast_cold and -79.0 at fast_hot
-       (error amplifier testbench with corner copies, cells of commit 69977f4).
+       cell, ea_vin_rejection_db (worst of both ranges, 10 Hz to 1 MHz) was -84.0 dB at
+       typical, -74.1 at slow_cold, -73.9 at slow_hot, -82.4 at fast_cold and -79.0 at fast_hot
+       (error amplifier testbench with corner copies, cells of commit 69977f4). The soft start
+       added later puts VREF through a low-pass whose clamp couples VIN into the filtered node,
+       and the figure is now -69.2 dB at typical, -65.1 at slow_cold and -66.8 at fast_hot
+       (cells of commit 52e4097), so the budget is missed again. The top-level rows still hold
+       (rejection_high_band 51.4 dB least, slow_hot). Listed in signoff/pending.
      - error amplifier testbench (ea_vin_rejection_db); psrr_high at every corner.
    * - R11
      - EAOL's corner was 1.4 Hz and set by leakage, so the feedforward gain took about half a
@@ -142,13 +146,14 @@ First-cut review
        so the mirror ratio is not switched. The replica ratio N is not switched either, because
        Ix follows MN1 in both ranges and the 10 uA case regulates (own row below).
      - regulation at 10 uA, startup at 10 uA, psrr_low, and the own row
-       regulation_mismatch_10u (40 samples at slow_cold).
+       regulation_mismatch_10u (light_load bench, 40 samples at slow_cold).
    * - R14
      - After a 20 to 0.1 mA release a reversed MJ excess would hold the pass device on.
      - serious
      - MJ is five units against four of m x MI, a 25% excess that MN1 sinks.
      - release bench, own row release_peak: 20 to 0.1 mA in 1 us at 1.65 V, 40 samples at
-       slow_cold, highest VOUT at most 2% above 1.2 V. Not met (second plan review, case 1).
+       slow_cold, highest VOUT at most 2% above 1.2 V. Pending for 2 samples that find no
+       operating point (second plan review, case 1).
    * - R15
      - Block benches set corners with their own library lines and failed under signoff.
      - minor
@@ -162,7 +167,8 @@ First-cut review
      - Both filters are passive RC with time constants of 0.16 ms (VXL) and 0.32 ms (EAOL),
        set neither by Ix nor by leakage. There is no precharge: a probe run with VXL tied to VX
        for the first 100 us of start-up at 10 uA moved VOUT by less than 0.1 mV, and the
-       settling bench shows the cancellation back within 1 ms.
+       settling bench shows the cancellation back within 1 ms. VXL's lag while Ix rises after
+       power-up is covered by the pull-up on G (second plan review, cases 1 and 2).
      - settling bench (settling_rejection_1m).
    * - R17
      - With MD two units and MI one, the next MJ was a 50% excess that raised the crossover and
@@ -196,25 +202,24 @@ that shows it.
      - After a 20 to 0.1 mA release at 1.65 V, Ix keeps its 20 mA value while EAOL settles. If
        m x I(MI) exceeded I(MJ), the excess would sink from G where MN1 cannot oppose it, and
        VOUT would climb towards VIN.
-     - Held, and still open. MJ is five units against four (R14, R17), and 35 of 40 samples at
-       slow_cold stay within 0.7% of 1.2 V after the release. In 3 samples VOUT climbs to VIN
-       1 to 2 ms after it, and 2 find no operating point. In sample 18 the error amplifier has
-       turned MN1 off, VX falls ahead of VXL, and m x MI then sinks more from G than MJ sources,
-       which the feedforward amplifier reinforces because its VOUT input rises with the
-       output. Listed in signoff/pending.
-     - release bench, own row release_peak (pending).
+     - Held, and fixed. With MJ five units against four alone (R14, R17), 3 of 40 samples at
+       slow_cold climbed to VIN 1 to 2 ms after the release (CI run of commit 99a9702). In
+       sample 18 the error amplifier had turned MN1 off, VX fell ahead of VXL, and m x MI then
+       sank more from G than MJ sourced. A standing 0.25 uA pull-up on G keeps MN1 conducting,
+       and with it the 38 samples that find an operating point stay within 0.82% of 1.2 V. 2
+       samples find no operating point, so the row stays listed in signoff/pending.
+     - release bench, own row release_peak.
    * - 2
      - At 10 uA in the low range the 0.1 uA Ix floor runs MR ten times denser than MP, so a
        small mismatch of MI against MJ could stop regulation, and start-up at that load was
        not run.
-     - The regulation part did not hold: MJ's 25% excess is kept at the floor, and of the 33
-       samples at slow_cold that find an operating point the largest error at 10 uA is 1.58%.
-       7 samples find none; in one of them the search settles on a state with XD at ground
-       that ends near 1.7 mA. Start-up at 10 uA is in the startup bench (120 kOhm load, low
-       range), where VOUT stays 20 to 30 mV high for milliseconds at most corners. Both are
-       listed in signoff/pending.
-     - regulation bench (regulation_mismatch_10u, pending), startup bench (startup_settling,
-       pending).
+     - The regulation part did not hold: MJ's 25% excess is kept at the floor, and 39 of 40
+       samples at slow_cold stay within 1.04% of 1.2 V at 10 uA. 1 sample finds no operating
+       point, so the row stays listed. The start-up part held: VOUT stayed 20 to 30 mV high for
+       milliseconds at four corners, from an inrush overshoot and from the mirror outrunning MJ
+       while Ix rose. A soft start on the reference and the pull-up on G of case 1 bring the
+       settling time to 153 us or less at every corner.
+     - light_load bench (regulation_mismatch_10u), startup bench (startup_settling).
    * - 3
      - Pseudo-resistors sized for a minimum time constant could make EAOL's time constant
        0.16 s or more at slow_cold, so the cancellation would be off for a long time after

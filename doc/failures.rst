@@ -113,15 +113,57 @@ weak to follow. Then VX falls to 0.27 V while VXL, on its 0.16 ms low-pass, stay
 m x MI sinks more from G than MJ sources. The error amplifier has turned MN1 off, so nothing
 opposes it, G falls to 0.63 V and VOUT rises to VIN. The feedforward amplifier reinforces the
 climb, because its VOUT input rises with the output. MJ's 25% excess holds only while VX and VXL
-agree. No fix has been tried yet, so the row stays pending.
+agree.
+
+The fix is a standing pull-up on G, a 0.25 uA copy of IBN from VIN (commit 218750c), which keeps
+MN1 conducting at the lightest load, so the error amplifier keeps control of G when the mirror
+outruns MJ. With it no sample climbs: 38 of 40 samples stay within 0.82% of 1.2 V after the
+release, and 2 find no operating point (signoff sim of the release bench at slow_cold, 40
+samples). The row stays pending for those 2.
+
+Start-up settling at 10 uA
+--------------------------
+
+startup_settling asks VOUT to stay within 1.5% of 1.2 V from 200 us after the start of the VIN
+ramp. At 10 uA in the low range it was still outside at the end of the 400 us run at four corners
+(CI run of commit 99a9702). Probe runs at typical showed two causes.
+
+- VOUT overshot by 22 mV as it reached 1.2 V, while the pass device still carried about 180 mA
+  of inrush into the 1 uF capacitor and the low-range error amplifier needed about 0.5 us to turn
+  MN1 off. Only the 13 uA load and divider current discharge that capacitor, at about 13 mV/ms.
+- Between 300 and 900 us after power-up Ix rises with EAOL and VX falls, VXL lags VX by about
+  72 mV, and the mirror then sinks more from G than MJ sources. MN1 was already off, so VOUT rose
+  again to 1.222 V near 1 ms. The 400 us bench did not show this.
+
+Attempts, each judged with the startup bench at typical:
+
+1. A soft start, VREF reaching the input pair through 16 MOhm and 2 pF: no overshoot, but the
+   bump near 1 ms still took VOUT to 1.222 V, and leakage dropped the reference by 1.4 mV.
+2. A soft start of 4 MOhm and 6 pF with its clamp's well on VIN, and VXL's resistor cut to 4 MOhm
+   (4 kHz corner): settling 103.8 us, but rejection at 100 kHz and 1.45 V fell from 62.6 to
+   55.2 dB and rejection_high_band from 53.5 to 52.1 dB. Not kept.
+3. The same soft start with VXL as drawn, and the 0.25 uA pull-up on G of the release fix:
+   settling 104 us at typical, 153 us at slow_cold, 123 us at slow_hot, 78 us at fast_cold and
+   63 us at fast_hot (signoff sim of commit 218750c). Kept.
+
+The soft start costs about 0.2 mV at the reference from the clamp's leakage through 4 MOhm.
+
+The soft start broke the error amplifier's supply budget of -70 dB input-referred. Its clamp, a
+PMOS with gate and well on VIN, couples VIN into the 6 pF filtered reference node, and the
+figure went from -84.0 to -69.2 dB at typical, -65.1 at slow_cold and -66.8 at fast_hot (error
+amplifier testbench, cells of commit 52e4097). The top-level rejection rows did not move by more
+than 0.1 dB. Attempts, judged with the same testbench:
+
+1. The clamp's well on its source: -59.6 dB at typical, because the gate then couples into the
+   node through the channel. Not kept.
+2. The clamp at its least size (0.3 by 0.45 um), well on VIN: -72.3 dB at typical, -66.6 at
+   slow_cold and -69.3 at fast_hot. Not kept, because its start-up was not checked at the corners
+   in the time left.
 
 Start-up overshoot
 ------------------
 
-startup_overshoot is met in sign-off (1.49% worst, fast_cold). A working run of the startup bench
-with ff transistors at -20 C and 1.65 V but typical resistors and capacitors (a crossing outside
-the five corners, circuits of commit cca9781) overshot by 5.3% at 1 mA. The likely cause, not yet
-confirmed by a probe run, is that MJ's gate sits on the VXL capacitor, which is tied to VINF, so it
-holds MJ off while VIN ramps, and the mirror of MI then sinks current from G that MN1 cannot
-oppose. The precharge of the plan is not built yet, and the case is recorded here until the
-crossings are run.
+A working run of the startup bench with ff transistors at -20 C and 1.65 V but typical resistors
+and capacitors (a crossing outside the five corners, circuits of commit cca9781) overshot by 5.3%
+at 1 mA. The start-up of the current design approaches 1.2 V from below through the soft start,
+but that crossing has not been run again on it.

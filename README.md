@@ -32,48 +32,78 @@ The blocks are one SPICE subcircuit a file in cells/: ldo_bias, ldo_ea, ldo_driv
 ldo_divider and ldo_ffamp. bodvane_core joins them, and bodvane_ldo is the macro. Benches are
 plain ngspice decks in benches/, with block testbenches in benches/blocks/.
 
+## Drawn blocks
+
+The pass array and the feedforward amplifier are drawn by short klayout.db scripts in layout/,
+which place the kit's PCells and wire them with plain shapes. GDS is built into build/gds/ and
+never committed. Each block has its own configuration of kind analog (signoff/ldo_pass.toml,
+signoff/ldo_ffamp.toml) with DRC, LVS, extraction and its locked row. In the regulator's
+configuration both are simulated extracted. The feedforward amplifier takes Magic's netlist as
+it is. The pass array's netlist holds each of its 1640 fingers as a device, which made each run
+about 30 times slower, so scripts/merge_fingers.py merges its parallel fingers into one
+multi-finger device each, with every wiring capacitor kept, and the regulator simulates that.
+
+| Block | Size | Matching |
+|---|---|---|
+| ldo_pass | 134 x 112 um (14979 um2) | ten rows of 160 MP fingers, MR's two fingers in the middle slot of row 6 between dummies, dummies in every other row's slot |
+| ldo_ffamp | 155 x 180 um (28080 um2) | input pair and mirrors common-centroid (ABBA), fold pair interleaved, 20 pF as four MIM plates under one top plate |
+
+![Pass array](doc/ldo_pass_layout.png) ![Feedforward amplifier](doc/ldo_ffamp_layout.png)
+
 ## Results
 
-Schematic figures from the sign-off run of `.ci/run` on a clean clone of commit cf5e864,
-2026-12-22, on 8 cores; the whole CI run took 344 s. Rejection rows run at 1.45 V at every corner.
-Rows marked pending are listed in signoff/pending with their reasons, and the attempts at missed
-rows are in doc/failures.rst. The planted fault ix_sink_on_eao (the Ix sink's gate on EAO) is
-caught: phase_margin_high falls to 35 deg at slow_cold under it.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 52e4097, 2026-12-22, on 8
+cores; the whole CI run took 1271 s. The pass array and the feedforward amplifier are simulated
+from their extracted layouts, the other blocks from their schematics (signoff prints "on the
+schematic" for every row, because not every block is drawn). Rejection rows run at 1.45 V at every
+corner. Rows marked pending are listed in signoff/pending with their reasons, and the attempts at
+missed rows are in doc/failures.rst. Three planted faults are caught in the same run: the Ix
+sink's gate drawn on EAO fails phase_margin_high, MJ's gate on VX fails rejection_high_band, and
+the replica's source strap drawn onto VIN fails the pass array's LVS.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 49.2 dB (52.4 dB at 1.55 V) | 47.6 dB, slow_hot | pending |
-| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 46.6 dB | 46.5 dB, slow_hot | met |
-| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 56.3 dB | 55.9 dB, fast_cold | met |
-| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 48.3 dB | typical only | stretch, missed |
-| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 45.8 dB least of 34, 6 samples without an operating point | pending |
-| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 0.81% largest of 34, 6 samples without an operating point | pending |
-| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 1.88% | 3.04%, fast_hot | pending |
-| load_step_undershoot, 2 to 20 mA | at most 30 mV | 9.7 mV | 13.9 mV, fast_hot | met |
-| quiescent_high, 20 mA | at most 300 uA | 172.0 uA | typical only | met |
-| quiescent_low, 2 mA | at most 60 uA | 32.4 uA | typical only | met |
-| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 52.7 dB | typical only | met |
-| ripple_regulation | at most 1.5% | 0.25% | 0.42%, fast_hot | met |
-| phase_margin_high | at least 45 deg | 57.4 deg | 50.9 deg, slow_cold | met |
-| phase_margin_low | at least 45 deg | 62.7 deg | 54.2 deg, slow_cold | met |
-| ffamp_phase_margin | at least 45 deg | 54.0 deg | 46.5 deg, fast_cold | met |
-| startup_settling | at most 200 us | 400 us (end of run) | 400 us, every corner | pending |
-| startup_overshoot | at most 5% | 0.38% | 2.07%, fast_cold | met |
+| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 53.6 dB | 51.4 dB, slow_hot | met |
+| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 48.4 dB | 47.8 dB, fast_hot | met |
+| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 60.5 dB | 58.7 dB, fast_hot | met |
+| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 51.0 dB | typical only | stretch, met |
+| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 51.3 dB, sample 30 | met |
+| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 1.19%, sample 10 | met |
+| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 0.79% | 1.11%, fast_hot | met |
+| load_step_undershoot, 2 to 20 mA | at most 30 mV | 8.1 mV | 11.3 mV, fast_hot | met |
+| quiescent_high, 20 mA | at most 300 uA | 173.9 uA | typical only | met |
+| quiescent_low, 2 mA | at most 60 uA | 35.4 uA | typical only | met |
+| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 58.2 dB | typical only | met |
+| ripple_regulation | at most 1.5% | 0.77% | 1.07%, slow_hot | met |
+| phase_margin_high | at least 45 deg | 55.7 deg | 48.8 deg, slow_cold | met |
+| phase_margin_low | at least 45 deg | 61.5 deg | 56.4 deg, slow_cold | met |
+| ffamp_phase_margin | at least 45 deg | 61.7 deg | 57.5 deg, fast_hot | met |
+| startup_settling | at most 200 us | 104 us | 153 us, slow_cold | met |
+| startup_overshoot | at most 5% | 0% | 0.05%, fast_hot | met |
 | model_agreement | at most 3 dB | model not built | | pending |
+| release_peak (own), 20 to 0.1 mA, 40 seeds, slow_cold, 1.65 V | at most 2% | slow_cold only | 2 samples without an operating point | pending |
+| regulation_mismatch_10u (own), 40 seeds, slow_cold | within 2% | slow_cold only | 1 sample without an operating point | pending |
+| settling_rejection_1m (own), 1 ms after power-up and a step | at least 50 dB | slow_cold only | 50.6 dB | met |
+| pass_dropout (pass array alone, extracted) | at most 250 mV | 31.7 mV | 40.1 mV, slow_cold | met |
+| ffamp_alone_phase_margin (feedforward amplifier alone, extracted) | at least 45 deg | 60.0 deg | 56.0 deg, fast_hot | met |
 
-Bench run times from the same run (one corner, one run of the deck):
+Both drawn blocks pass DRC with zero errors and LVS in the same run. Bench run times at one corner,
+one run of the deck, from the same run (wall time of the typical run unless noted):
 
-| Bench | Time at typical |
+| Bench | Time |
 |---|---|
-| psrr_high | 10 s |
-| psrr_low | 6 s |
-| loop | 53 s |
-| ffamp_loop | 31 s |
-| regulation | 21 s |
-| load_step | 30 s |
-| iq | 14 s |
-| ripple | 87 s |
-| startup | 33 s |
+| psrr_high | 13 s |
+| psrr_low | 11 s |
+| loop | 62 s |
+| ffamp_loop | 34 s |
+| regulation | 30 s |
+| light_load | 4 s (slow_cold sample) |
+| load_step | 52 s |
+| iq | 21 s |
+| ripple | 107 s |
+| startup | 42 s |
+| release | 36 s (slow_cold sample) |
+| settling | 364 s (slow_cold) |
 
 ## Sign-off
 
@@ -83,8 +113,11 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs every bench of the regulator at the typical corner and prints its figures |
-| `make test` | prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make typical` | builds the drawn blocks and runs every bench of the regulator at the typical corner, printing its figures |
+| `make test` | prints signoff/pending, builds the drawn blocks and runs `signoff run` on every configuration in signoff/ |
+
+`make gds` builds the layouts, `make extracted` the pass array's merged netlist, and
+`make pictures` the layout pictures in doc/. The project also needs KLayout, Magic and netgen.
 
 `.ci/run` installs what is missing, calls `make test`, fails unless the verdict is SIGNOFF PASS
 or SIGNOFF OPEN, and prints its own duration.
@@ -93,3 +126,4 @@ or SIGNOFF OPEN, and prints its own duration.
 
 - doc/design_review.rst: the review findings and the run that covers each.
 - doc/failures.rst: design failures with cause and fix, and attempts at missed limits.
+- doc/crossings.rst: runs with transistors and passives at opposite corners, outside CI.
