@@ -32,9 +32,11 @@ xtail_switch tail RH tail_high GND sg13_hv_nmos w=2u l=0.45u ng=1 $ range switch
 * and the pass device never has to cut a full-on inrush at 1.2 V. The clamp's gate and well are on
 * VIN. At power-up it holds the filtered node near its threshold until VIN rises, because the
 * operating point at VIN = 0 would otherwise start the capacitor at VREF.
-xsoft_res VREF vref_soft GND rhigh w=0.5u l=1475u $ about 4 MOhm, short for little leakage drop
-xsoft_cap vref_soft GND cap_cmim w=63u l=63u $ 6 pF, VOUT in band about 100 us after power-up
-xsoft_clear GND VIN vref_soft VIN sg13_hv_pmos w=1u l=1u ng=1 $ small, off once VIN is up
+xsoft_res VREF vref_soft GND rhigh w=0.5u l=492u $ about 1.3 MOhm, with 18 pF the same 25 us
+xsoft_cap1 vref_soft GND cap_cmim w=63u l=63u $ three 6 pF plates, 18 pF, so the clamp's junction
+xsoft_cap2 vref_soft GND cap_cmim w=63u l=63u $ puts less than -70 dB of VIN on the node
+xsoft_cap3 vref_soft GND cap_cmim w=63u l=63u
+xsoft_clear GND VIN vref_soft VIN sg13_hv_pmos w=0.3u l=0.45u ng=1 $ least size, its junction couples VIN into the node
 
 * INPUT PAIR
 * The fold nodes follow VIN, and through the input Cgd they would put ripple on

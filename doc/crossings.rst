@@ -458,5 +458,7 @@ driver_tb rej_10m_db_high      53.21             51.31             51.15
 
 The error amplifier's supply figure misses the review's -70 dB budget at all three. The soft
 start's clamp couples VIN into the filtered reference node (see the design review, R10). The
-feedforward amplifier's testbench was not run again, because its deck still addresses devices of
-the earlier follower and the drawn block is judged by its own configuration instead.
+clamp was made smaller and the node's capacitor larger after these runs, which the crossings
+have not seen. The feedforward amplifier's testbench was not run at the crossings again. Its deck
+was mended after these runs (the earlier follower's devices and the range sources are gone) and
+runs without an error at typical.

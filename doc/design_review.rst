@@ -115,9 +115,11 @@ First-cut review
        typical, -74.1 at slow_cold, -73.9 at slow_hot, -82.4 at fast_cold and -79.0 at fast_hot
        (error amplifier testbench with corner copies, cells of commit 69977f4). The soft start
        added later puts VREF through a low-pass whose clamp couples VIN into the filtered node,
-       and the figure is now -69.2 dB at typical, -65.1 at slow_cold and -66.8 at fast_hot
-       (cells of commit 52e4097), so the budget is missed again. The top-level rows still hold
-       (rejection_high_band 51.4 dB least, slow_hot). Listed in signoff/pending.
+       and the figure fell to -69.2 dB at typical, -65.1 at slow_cold and -66.8 at fast_hot
+       (cells of commit 52e4097). A least-size clamp on an 18 pF node brings it to -75.9 dB at
+       typical, -67.6 at slow_cold and slow_hot, -74.7 at fast_cold and -71.3 at fast_hot, so
+       the budget is still missed at the slow corners. The top-level rows hold
+       (rejection_high_band 51.5 dB least, slow_hot). Listed in signoff/pending.
      - error amplifier testbench (ea_vin_rejection_db); psrr_high at every corner.
    * - R11
      - EAOL's corner was 1.4 Hz and set by leakage, so the feedforward gain took about half a

@@ -149,7 +149,7 @@ Attempts, each judged with the startup bench at typical:
 The soft start costs about 0.2 mV at the reference from the clamp's leakage through 4 MOhm.
 
 The soft start broke the error amplifier's supply budget of -70 dB input-referred. Its clamp, a
-PMOS with gate and well on VIN, couples VIN into the 6 pF filtered reference node, and the
+PMOS with gate and well on VIN, coupled VIN into the 6 pF filtered reference node, and the
 figure went from -84.0 to -69.2 dB at typical, -65.1 at slow_cold and -66.8 at fast_hot (error
 amplifier testbench, cells of commit 52e4097). The top-level rejection rows did not move by more
 than 0.1 dB. Attempts, judged with the same testbench:
@@ -157,8 +157,13 @@ than 0.1 dB. Attempts, judged with the same testbench:
 1. The clamp's well on its source: -59.6 dB at typical, because the gate then couples into the
    node through the channel. Not kept.
 2. The clamp at its least size (0.3 by 0.45 um), well on VIN: -72.3 dB at typical, -66.6 at
-   slow_cold and -69.3 at fast_hot. Not kept, because its start-up was not checked at the corners
-   in the time left.
+   slow_cold and -69.3 at fast_hot.
+3. The least-size clamp with the filter's capacitor tripled to 18 pF (three 6 pF plates) and
+   its resistor cut to 1.3 MOhm, the same 25 us: -75.9 dB at typical, -67.6 at slow_cold, -67.6
+   at slow_hot, -74.7 at fast_cold and -71.3 at fast_hot, worst of both ranges. Start-up settles
+   in 147 us at worst (slow_cold) and rejection_high_band is 51.5 dB at slow_hot (signoff sim of
+   startup and psrr_high at the five corners). Kept. The budget is still missed at the slow
+   corners, where the low range's gain at 1 MHz is lowest.
 
 Start-up overshoot
 ------------------
