@@ -20,8 +20,6 @@ veao eao0 0 dc 0.65 ac 0
 vstep eao eao0 dc 0 pwl(0 0 1 0)
 iibn ibn 0 {ibias}
 iibp vin ibp {ibias}
-vrh rh 0 {vdd}
-vrhb rhb 0 0
 
 * REPLICA AND INJECTION LOAD
 vmr vin mrs 0
@@ -72,12 +70,7 @@ set levelplot = $curplot
 * EAOL DC ERROR
 dc veao 0.3 0.9 0.01
 let err = abs(v(xff.eaol) - v(eao))*1e3
-meas dc eaol_error_mv_high max err
-alter vrh dc = 0
-alter vrhb dc = $vddval
-dc veao 0.3 0.9 0.01
-let err = abs(v(xff.eaol) - v(eao))*1e3
-meas dc eaol_error_mv_low max err
+meas dc eaol_error_mv max err
 
 * EAOL CORNER
 alter veao acmag = 1
@@ -85,8 +78,6 @@ let tmp = {$levelplot}.eaos[0]
 alter veao dc = $&tmp
 ac dec 20 0.1 100k
 meas ac eaol_corner_hz_low when vdb(xff.eaol)=-3
-alter vrh dc = $vddval
-alter vrhb dc = 0
 let tmp = {$levelplot}.eaos[1]
 alter veao dc = $&tmp
 ac dec 20 0.1 100k
@@ -94,20 +85,12 @@ meas ac eaol_corner_hz_high when vdb(xff.eaol)=-3
 alter veao acmag = 0
 
 * PER LOAD
-* Loads run in the order l10u h100u l2m h20m, so odd indices are the high
-* range and the supply gain is checked from index 2 on.
+* Loads run in the order l10u h100u l2m h20m, and the supply gain is checked
+* from index 2 on.
 set index = 0
 foreach name l10u h100u l2m h20m
   let tmp = {$levelplot}.eaos[$index]
   alter veao dc = $&tmp
-  let odd = $index - 2*floor($index/2)
-  if odd = 0
-    alter vrh dc = 0
-    alter vrhb dc = $vddval
-  else
-    alter vrh dc = $vddval
-    alter vrhb dc = 0
-  end
   op
   let eao_v = v(eao)
   let ix_ua = i(vmr)*1e6
@@ -180,16 +163,14 @@ end
 * OPERATING POINT AT 20 MA
 let tmp = {$levelplot}.eaos[3]
 alter veao dc = $&tmp
-alter vrh dc = $vddval
-alter vrhb dc = 0
 op
-foreach dev xbp xlm1 xlm2 xns xnf xnc xnt xntf xnr xnrf xnip xnim xnml xncl xnmr xncr
+foreach dev xbp xcb1 xcb2 xns xnf xnc xnt xntf xnr xnrf xnip xnim xnml xncl xnmr xncr
   let ids = @n.xff.{$dev}.nsg13_hv_nmos[ids]*1e6
   let vds = @n.xff.{$dev}.nsg13_hv_nmos[vds]
   let vdss = @n.xff.{$dev}.nsg13_hv_nmos[vdss]
   echo "op_$dev: ids_ua $&ids vds $&vds vdsat $&vdss"
 end
-foreach dev xbn xlt xlh xls xli1 xli2 xpb1 xpb2 xpfl xpfr xpcl xpcr
+foreach dev xbn xcbs xpb1 xpb2 xpfl xpfr xpcl xpcr
   let ids = @n.xff.{$dev}.nsg13_hv_pmos[ids]*1e6
   let vds = @n.xff.{$dev}.nsg13_hv_pmos[vds]
   let vdss = @n.xff.{$dev}.nsg13_hv_pmos[vdss]
@@ -205,13 +186,6 @@ foreach range low high
   let lo = {$levelplot}.steps[2*$index]
   let hi = {$levelplot}.steps[2*$index + 1]
   let amp = hi - lo
-  if $index = 0
-    alter vrh dc = 0
-    alter vrhb dc = $vddval
-  else
-    alter vrh dc = $vddval
-    alter vrhb dc = 0
-  end
   alter veao dc = $&lo
   alter @vstep[pwl] = [ 0 0 1m 0 1.001m $&amp 31m $&amp 31.001m 0 ]
   tran 20u 61m
