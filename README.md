@@ -8,6 +8,11 @@ adaptive feedforward path: a replica slice of the pass device, held at the outpu
 feedforward amplifier, makes a gate signal of vin(1 + 1/Aint) at every load, and an injection pair
 adds it to the pass device's gate.
 
+At power-up the reference reaches the error amplifier through a 25 us soft start, so VOUT rises
+to 1.2 V from below with no inrush overshoot. A standing 0.25 uA pull-up on the pass device's gate
+keeps MN1 conducting at the lightest load, so the error amplifier keeps control of the gate when
+the injection pair's low-pass lags after a power-up or a load release.
+
 ```
  VIN ──┬──────────────┬────────────────────────────┐
        │ MD (4 units) │ MP (1600 units)            │ VINF (tied to VIN)
