@@ -154,8 +154,7 @@ First-cut review
      - serious
      - MJ is five units against four of m x MI, a 25% excess that MN1 sinks.
      - release bench, own row release_peak: 20 to 0.1 mA in 1 us at 1.65 V, 40 samples at
-       slow_cold, highest VOUT at most 2% above 1.2 V. Pending for 2 samples that find no
-       operating point (second plan review, case 1).
+       slow_cold, highest VOUT at most 2% above 1.2 V. Pending (second plan review, case 1).
    * - R15
      - Block benches set corners with their own library lines and failed under signoff.
      - minor
@@ -208,16 +207,17 @@ that shows it.
        slow_cold climbed to VIN 1 to 2 ms after the release (CI run of commit 99a9702). In
        sample 18 the error amplifier had turned MN1 off, VX fell ahead of VXL, and m x MI then
        sank more from G than MJ sourced. A standing 0.25 uA pull-up on G keeps MN1 conducting,
-       and with it the 38 samples that find an operating point stay within 0.82% of 1.2 V. 2
-       samples find no operating point, so the row stays listed in signoff/pending.
+       and with it no sample climbs to VIN. In the CI run of commit 4f30268, 34 samples stay
+       within 0.49% of 1.2 V, sample 7 rises 13.2% before it settles at 1.24%, and 5 find no
+       operating point, so the row stays listed in signoff/pending.
      - release bench, own row release_peak.
    * - 2
      - At 10 uA in the low range the 0.1 uA Ix floor runs MR ten times denser than MP, so a
        small mismatch of MI against MJ could stop regulation, and start-up at that load was
        not run.
-     - The regulation part did not hold: MJ's 25% excess is kept at the floor, and 39 of 40
-       samples at slow_cold stay within 1.04% of 1.2 V at 10 uA. 1 sample finds no operating
-       point, so the row stays listed. The start-up part held: VOUT stayed 20 to 30 mV high for
+     - The regulation part did not hold: MJ's 25% excess is kept at the floor, and 38 of 40
+       samples at slow_cold stay within 0.69% of 1.2 V at 10 uA (CI run of commit 4f30268).
+       2 samples find no operating point, so the row stays listed. The start-up part held: VOUT stayed 20 to 30 mV high for
        milliseconds at four corners, from an inrush overshoot and from the mirror outrunning MJ
        while Ix rose. A soft start on the reference and the pull-up on G of case 1 bring the
        settling time to 153 us or less at every corner.

@@ -119,7 +119,10 @@ The fix is a standing pull-up on G, a 0.25 uA copy of IBN from VIN (commit 21875
 MN1 conducting at the lightest load, so the error amplifier keeps control of G when the mirror
 outruns MJ. With it no sample climbs: 38 of 40 samples stay within 0.82% of 1.2 V after the
 release, and 2 find no operating point (signoff sim of the release bench at slow_cold, 40
-samples). The row stays pending for those 2.
+samples). After the soft start's clamp and capacitor changed (commit 46c59dc), the CI run of
+commit 4f30268 found 5 samples without an operating point, and sample 7 rose 13.2% above 1.2 V
+after the release before it settled at 1.24%. The other 34 stayed within 0.49%. Sample 7 has not
+been probed yet, and the row stays pending.
 
 Start-up settling at 10 uA
 --------------------------
