@@ -49,6 +49,12 @@ Top-level operating point
   ground to VOUT in the bench fixture stops the sinks near -0.7 V and is reverse-biased in every
   result. With it, every sample converged (psrr_high at slow_cold, 40 samples, signoff sim of
   commit d3bf4fb's fixture).
+- A few samples of the release, regulation and light-load benches still find no operating point.
+  In regulation sample 2 at slow_cold, a DC sweep of the load in 0.1 mA steps from 0.1 mA (each
+  point starting from the last) stayed on a state with XD at ground and VX high, then failed near
+  1.7 mA where XD left ground. A nodeset on XD, VX and VOUT did not help light-load sample 22. The
+  sweep was not kept, because it changed nothing for those samples. These samples keep the own
+  rows release_peak and regulation_mismatch_10u pending.
 - The start-up run stopped at fast_cold with a timestep too small just after the 10 us corner of
   the VIN ramp, and again after the corner was rounded over 2 us. The ramp is now a raised
   cosine over 10 us.
