@@ -33,8 +33,8 @@ xtail_switch tail RH tail_high GND sg13_hv_nmos w=2u l=0.45u ng=1 $ range switch
 * VIN. At power-up it holds the filtered node near its threshold until VIN rises, because the
 * operating point at VIN = 0 would otherwise start the capacitor at VREF.
 xsoft_res VREF vref_soft GND rhigh w=0.5u l=492u $ about 1.3 MOhm, with 18 pF the same 25 us
-xsoft_cap1 vref_soft GND cap_cmim w=63u l=63u $ three 6 pF plates, 18 pF, so the clamp's junction
-xsoft_cap2 vref_soft GND cap_cmim w=63u l=63u $ puts less than -70 dB of VIN on the node
+xsoft_cap1 vref_soft GND cap_cmim w=63u l=63u $ three 6 pF plates, 18 pF, to divide down the clamp's
+xsoft_cap2 vref_soft GND cap_cmim w=63u l=63u $ junction coupling from VIN
 xsoft_cap3 vref_soft GND cap_cmim w=63u l=63u
 xsoft_clear GND VIN vref_soft VIN sg13_hv_pmos w=0.3u l=0.45u ng=1 $ least size, its junction couples VIN into the node
 
