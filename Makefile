@@ -4,7 +4,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out %_png.py,$(wildca
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: typical test signoff pending gds pictures extracted
+.PHONY: typical test unit signoff pending gds pictures extracted
 
 # Every bench of the regulator at the typical corner, figures only
 typical: gds extracted
@@ -13,7 +13,11 @@ typical: gds extracted
 	done
 
 # Whole sign-off on every configuration, then the open items
-test: pending signoff
+test: pending unit signoff
+
+# Measurement code against signals with known answers
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 signoff: build gds extracted
 	@set -e; for config in $(CONFIGS); do \
