@@ -49,3 +49,45 @@ build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds scripts/merge_fing
 # Layout pictures for doc/
 pictures: gds
 	@set -e; for script in layout/*_png.py; do $(KLAYOUT) $$script; done
+
+# BEHAVIOURAL MODEL SWEEPS
+# The model calibrated at typical, run away from its calibration point. Results go to
+# doc/model_sweeps.rst, curves to build/model_sweeps/.
+MODEL_RUN := build/model_typical/spec/model/typical
+MODEL_PARAMS := $(MODEL_RUN)/bodvane_ldo.params
+
+.PHONY: model-params model-sweeps step-train
+
+model-params: $(MODEL_PARAMS)
+
+$(MODEL_PARAMS): model/bodvane_ldo.va model/model_bench.py
+	signoff sim signoff/bodvane.toml model --corner typical --samples 0 --out build/model_typical
+	test -f $@
+
+model-sweeps: model-params
+	python3 scripts/model_sweeps.py sweeps $(MODEL_RUN)
+
+step-train: model-params
+	python3 scripts/model_sweeps.py steps $(MODEL_RUN)
+
+# TRANSISTOR SWEEPS
+# Standalone decks on the header and netlist of the typical psrr_high run, never committed
+SWEEP_BASE := build/sweep_base/spec/psrr_high/typical
+SWEEP_CSVS := $(addprefix build/transistor_sweeps/,rejection.csv loop_gain.csv load_step.csv line_step.csv points.csv)
+
+.PHONY: transistor-sweeps plots
+
+transistor-sweeps: gds extracted
+	@if [ ! -f $(SWEEP_BASE)/cells.spice ] || \
+	    [ -n "$$(find build/gds build/extracted cells signoff/bodvane.toml -newer $(SWEEP_BASE)/cells.spice -print -quit)" ]; then \
+	  signoff sim signoff/bodvane.toml psrr_high --corner typical --samples 0 --out build/sweep_base; \
+	fi
+	python3 scripts/transistor_sweeps.py
+
+$(SWEEP_CSVS) &:
+	$(MAKE) transistor-sweeps
+
+# Plots for doc/, with matplotlib kept in build/pylib
+plots: $(SWEEP_CSVS)
+	@test -d build/pylib/matplotlib || python3 -m pip install --target build/pylib matplotlib
+	python3 scripts/plots.py

@@ -181,3 +181,29 @@ A working run of the startup bench with ff transistors at -20 C and 1.65 V but t
 and capacitors (a crossing outside the five corners, circuits of commit cca9781) overshot by 5.3%
 at 1 mA. The start-up of the current design approaches 1.2 V from below through the soft start,
 but that crossing has not been run again on it.
+
+Behavioural model
+-----------------
+
+- The first model runs converged to a false operating point. Newton did not converge from zero,
+  ngspice fell back to a transient operating point, and the result it printed had VOUT 2.7 mV low
+  and EAOL 0.26 V below EAO, because the 1 uF output and the 0.35 ms EAOL low-pass had not
+  settled. The model deck now sets a nodeset on VIN and VOUT from the characterised operating
+  point, and the command bench fails any run whose log shows that source stepping failed.
+- With the operating point right, the model's AC rejection at typical disagreed with a DC sweep of
+  the same model: 51.99 dB at 0.1 mHz against 53.0 dB from the DC sweep, and 55.2 dB at 1 MHz
+  against 57.3 dB from the same parameters solved as a linear network in Python. The internal node
+  voltages of the AC run showed that VX ignored the EAOL node and the remainders' low-pass states,
+  while each state held its right value. A contribution that read all the remainder terms of VX
+  lost those Jacobian entries after OpenVAF compiled it, and a contribution with the terms of one
+  port alone kept them. Each port's remainder now sits on its own internal node, summed on
+  another. After that AC at 0.1 mHz matched the DC sweep (2.23e-3 against 2.24e-3 V/V) and the
+  model's rejection at 1 MHz came within 0.6 dB of the transistors at the five corners (signoff
+  sim of the model bench on commit ab6b96b).
+- A fault for the model was first sought in the injection mirror. Its input unit drawn with three
+  fingers instead of two (m of 8/3 instead of 4) moved rejection at 1 MHz by less than 0.3 dB in
+  the model and in the transistors, and the least rejection from 10 kHz to 1 MHz by less than
+  0.7 dB at slow_hot (signoff sim of the model and psrr_high benches on a patched copy), so no row
+  catches it. The design is insensitive to m at these loads because the gate node's own
+  capacitance carries most of the supply signal at 1 MHz. The planted fault is the VXL capacitor
+  returned to GND, which drops rejection at 1 MHz to 28 to 31 dB in both.
