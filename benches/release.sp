@@ -12,12 +12,21 @@ iload vout 0 pwl(0 20m 20u 20m 21u 0.1m 2m 0.1m)
 * RUN
 * Ix follows the load only through EAOL and VXL, so the run lasts several of their time
 * constants (0.32 and 0.16 ms). A held-on pass device would show as a steady rise.
+* Where Newton, gmin and source stepping all fail (5 of 40 mismatch samples at slow_cold), ngspice
+* powers the circuit up for 3 ms and takes the end state. The run fails if VOUT still moves
+* before the release.
 .control
 set num_threads=1
-optran 1 1 1 0 0 0
+optran 1 1 1 100n 3m 0
 save vout
 tran 20n 2m 0 200n
+meas tran early find v(vout) at=2u
 meas tran before find v(vout) at=19u
+let drift = 100*abs(before - early)/1.2
+if drift gt 0.05
+  echo "Error: VOUT drifts $&drift % before the release"
+  quit 1
+end
 meas tran peak max v(vout) from=20u to=2m
 meas tran final avg v(vout) from=1.9m to=2m
 let overshoot = 1e3*(peak - final)

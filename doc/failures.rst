@@ -127,8 +127,32 @@ outruns MJ. With it no sample climbs: 38 of 40 samples stay within 0.82% of 1.2 
 release, and 2 find no operating point (signoff sim of the release bench at slow_cold, 40
 samples). After the soft start's clamp and capacitor changed (commit 46c59dc), the CI run of
 commit 4f30268 found 5 samples without an operating point, and sample 7 rose 13.2% above 1.2 V
-after the release before it settled at 1.24%. The other 34 stayed within 0.49%. Sample 7 has not
-been probed yet, and the row stays pending.
+after the release before it settled at 1.24%. The other 34 stayed within 0.49%.
+
+The release and light-load benches now fall back to a 3 ms power-up transient where Newton, gmin
+and source stepping all fail, and fail the run if VOUT still moves after it (by more than 0.05%
+over 200 us for the light-load bench, between 2 and 19 us before the release for the release
+bench). Every sample then gives a figure. regulation_mismatch_10u is met over 40 samples at
+slow_cold (-0.27% to +0.68%, the two former failures at -0.11% and +0.65%), and the release bench
+leaves sample 7 alone outside the row (signoff sim of both benches, 40 samples, on the work tree of
+commit f762722).
+
+A probe of sample 7 showed the next failure. Before the release XD sits 27 mV above VOUT, the
+feedforward amplifier's offset in this sample. After it, XD climbs slowly while VX rises from
+0.77 to 0.92 V, short of the level that would bring MR's current down to Ix at 0.1 mA, and at
+1.9 ms XD reaches VIN. The amplifier then lets VX fall to 0.74 V while VXL stays at 0.9 V, the
+mirror outruns MJ, G falls to 0.78 V and VOUT rises to 1.36 V at the end of the 2 ms run. Attempts
+on that sample, each a signoff sim of the release bench with 40 samples at slow_cold and the
+feedforward amplifier's layout rebuilt to match:
+
+1. The standing 0.25 uA pull-up on G described above: sample 7 peaks at 13.2%, the others stay
+   within 0.49%. Kept.
+2. The first stage's tail floor five times stronger (20 nA, and 35 nA for its reference), so the
+   amplifier follows XD faster at light load: sample 7 climbs to VIN (37.5%). Not kept.
+3. The Ix floor raised from 0.1 to 0.4 uA, so the replica needs less gate drive at light load:
+   samples 7 and 9 climb to VIN. Not kept.
+
+The row stays pending with 13.2% as its best figure.
 
 Start-up settling at 10 uA
 --------------------------
