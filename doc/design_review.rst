@@ -207,17 +207,20 @@ that shows it.
        slow_cold climbed to VIN 1 to 2 ms after the release (CI run of commit 99a9702). In
        sample 18 the error amplifier had turned MN1 off, VX fell ahead of VXL, and m x MI then
        sank more from G than MJ sourced. A standing 0.25 uA pull-up on G keeps MN1 conducting,
-       and with it no sample climbs to VIN. In the CI run of commit 4f30268, 34 samples stay
-       within 0.49% of 1.2 V, sample 7 rises 13.2% before it settles at 1.24%, and 5 find no
-       operating point, so the row stays listed in signoff/pending.
+       and with it no sample climbs to VIN in the CI run of commit 4f30268. Sample 7 still
+       rises 13.2% at the end of the run, because the feedforward amplifier loses XD at 0.1 mA
+       in that sample, and the other 39 stay within 0.49% of 1.2 V (release bench with its
+       power-up fallback, on the work tree of commit f762722). Three attempts are recorded and
+       the row stays listed in signoff/pending.
      - release bench, own row release_peak.
    * - 2
      - At 10 uA in the low range the 0.1 uA Ix floor runs MR ten times denser than MP, so a
        small mismatch of MI against MJ could stop regulation, and start-up at that load was
        not run.
-     - The regulation part did not hold: MJ's 25% excess is kept at the floor, and 38 of 40
-       samples at slow_cold stay within 0.69% of 1.2 V at 10 uA (CI run of commit 4f30268).
-       2 samples find no operating point, so the row stays listed. The start-up part held: VOUT stayed 20 to 30 mV high for
+     - The regulation part did not hold: MJ's 25% excess is kept at the floor, and all 40
+       samples at slow_cold stay within -0.27% and +0.68% of 1.2 V at 10 uA (light_load bench
+       with its power-up fallback, on the work tree of commit f762722). The start-up part held:
+       VOUT stayed 20 to 30 mV high for
        milliseconds at four corners, from an inrush overshoot and from the mirror outrunning MJ
        while Ix rose. A soft start on the reference and the pull-up on G of case 1 bring the
        settling time to 153 us or less at every corner.
