@@ -1,10 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := psrr_high psrr_low loop ffamp_loop regulation load_step iq ripple startup release settling
+BENCHES := psrr_high psrr_low loop ffamp_loop regulation load_step iq ripple startup release settling model
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out %_png.py,$(wildcard layout/*.py)))
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: typical test unit signoff pending gds pictures extracted
+.PHONY: typical test unit signoff pending gds pictures extracted datasheet-table
 
 # Every bench of the regulator at the typical corner, figures only
 typical: gds extracted
@@ -91,3 +91,7 @@ $(SWEEP_CSVS) &:
 plots: $(SWEEP_CSVS)
 	@test -d build/pylib/matplotlib || python3 -m pip install --target build/pylib matplotlib
 	python3 scripts/plots.py
+
+# Electrical characteristics table of doc/datasheet.rst, from the last `make test`
+datasheet-table:
+	python3 scripts/datasheet_table.py --run build/signoff --commit $$(git rev-parse --short HEAD)

@@ -126,6 +126,25 @@ def step_excursion(t, v, t_step, v_before=None):
     return max(0.0, v_before - after.min()), max(0.0, after.max() - v_before)
 
 
+def train_excursions(t, v, starts, length):
+    """Per step of a train: (undershoot, overshoot, value at the step) over [start, start + length)."""
+    t, v = _same_length(t, v)
+    starts = np.asarray(starts, dtype=float)
+    if starts.size == 0:
+        raise ValueError("no steps")
+    if starts[0] < t[0] or starts[-1] + length > t[-1]:
+        raise ValueError("the train runs past the record")
+    under, over, before = [], [], []
+    for start in starts:
+        window = (t >= start) & (t < start + length)
+        v_before = float(np.interp(start, t, v))
+        low, high = step_excursion(t[window], v[window], start, v_before)
+        under.append(low)
+        over.append(high)
+        before.append(v_before)
+    return np.array(under), np.array(over), np.array(before)
+
+
 def settling_time(t, v, t_start, final, band):
     """Return the time from t_start until |v - final| stays within band to the end."""
     t, v = _same_length(t, v)

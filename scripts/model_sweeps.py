@@ -243,16 +243,7 @@ def step_train(model, name):
 
     # every step in its own window
     starts = DELAY + np.arange(2 * PERIODS) * (EDGE + HOLD)
-    under, over, before = [], [], []
-    for start in starts:
-        window = (t >= start - EDGE) & (t < start + EDGE + HOLD)
-        t_step, v_step = t[window], v[window]
-        v_before = float(np.interp(start, t, v))
-        low, high = measure.step_excursion(t_step, v_step, start, v_before)
-        under.append(low)
-        over.append(high)
-        before.append(v_before)
-    before = np.array(before)
+    under, over, before = measure.train_excursions(t, v, starts, EDGE + HOLD)
 
     # Pre-step values are compared within each load, because the two loads sit at different VOUT.
     at_light, at_heavy = before[0::2], before[1::2]
@@ -285,6 +276,10 @@ SOURCE = "model, typical"
 def provenance():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    if changed:
+        commit = f"{commit} with uncommitted changes"
     return {"commit": commit, "date": datetime.date.today().isoformat()}
 
 

@@ -134,6 +134,39 @@ class StepExcursion(unittest.TestCase):
             measure.step_excursion(self.t, self.v[:-1], 1e-6)
 
 
+class TrainExcursions(unittest.TestCase):
+    def train(self, depths):
+        t = np.linspace(0, 10e-6 * len(depths) + 5e-6, 20001)
+        v = np.full_like(t, 1.2)
+        starts = 2e-6 + 10e-6 * np.arange(len(depths))
+        for start, depth in zip(starts, depths):
+            bump = (t >= start) & (t < start + 4e-6)
+            v[bump] -= depth * np.sin(np.pi * (t[bump] - start) / 4e-6)
+        return t, v, starts
+
+    def test_known_dips_in_both_orders(self):
+        depths = [3e-3, -1e-3, 8e-3, -5e-3]
+        for ordered in (depths, depths[::-1]):
+            t, v, starts = self.train(ordered)
+            under, over, before = measure.train_excursions(t, v, starts, 10e-6)
+            for depth, low, high in zip(ordered, under, over):
+                self.assertAlmostEqual(low, max(depth, 0.0), delta=2e-5)
+                self.assertAlmostEqual(high, max(-depth, 0.0), delta=2e-5)
+            self.assertEqual(int(np.argmax(under)), ordered.index(8e-3))
+            self.assertEqual(int(np.argmax(over)), ordered.index(-5e-3))
+            self.assertTrue(np.allclose(before, 1.2))
+
+    def test_train_past_record(self):
+        t, v, starts = self.train([1e-3, 2e-3])
+        with self.assertRaises(ValueError):
+            measure.train_excursions(t, v, starts + 20e-6, 10e-6)
+
+    def test_no_steps(self):
+        t, v, _ = self.train([1e-3])
+        with self.assertRaises(ValueError):
+            measure.train_excursions(t, v, [], 10e-6)
+
+
 class SettlingTime(unittest.TestCase):
     tau = 1e-6
     t = np.linspace(0, 20e-6, 2001)

@@ -1,0 +1,56 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet_table  # noqa: E402
+
+
+class Summarise(unittest.TestCase):
+    def test_least_and_largest_in_both_orders(self):
+        points = [("typical vdd=1.45", 53.5), ("slow_hot vdd=1.45", 51.4), ("fast_hot vdd=1.45", 56.0)]
+        for ordered in (points, points[::-1]):
+            least, typical, largest = datasheet_table.summarise(ordered)
+            self.assertEqual(least, ("slow_hot vdd=1.45", 51.4))
+            self.assertEqual(largest, ("fast_hot vdd=1.45", 56.0))
+            self.assertEqual(typical[1], 53.5)
+
+    def test_no_typical_point(self):
+        least, typical, largest = datasheet_table.summarise([("slow_cold sample 3", 1.2)])
+        self.assertIsNone(typical)
+        self.assertEqual(least, largest)
+
+    def test_empty(self):
+        with self.assertRaises(ValueError):
+            datasheet_table.summarise([])
+
+
+class ReadValues(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def test_reads_rows(self):
+        path = self.write("row,where,value,unit,netlist\nx,typical,1.5,dB,schematic\nx,slow_cold,-2,dB,schematic\n")
+        self.assertEqual(datasheet_table.read_values(path), {"x": [("typical", 1.5), ("slow_cold", -2.0)]})
+
+    def test_missing_file(self):
+        with self.assertRaises(ValueError):
+            datasheet_table.read_values("/nonexistent/values.csv")
+
+    def test_garbled_value(self):
+        path = self.write("row,where,value,unit,netlist\nx,typical,nan?,dB,schematic\n")
+        with self.assertRaises(ValueError):
+            datasheet_table.read_values(path)
+
+    def test_wrong_header(self):
+        path = self.write("a,b,c\n1,2,3\n")
+        with self.assertRaises(ValueError):
+            datasheet_table.read_values(path)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -33,9 +33,14 @@ the injection pair's low-pass lags after a power-up or a load release.
 | IBIAS | input | 1 uA into the pin | master bias current |
 | RANGE | input | 1.2 V CMOS | 1 selects 0.1 to 20 mA, 0 selects 10 uA to 2 mA |
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 The blocks are one SPICE subcircuit a file in cells/: ldo_bias, ldo_ea, ldo_driver, ldo_pass,
 ldo_divider and ldo_ffamp. bodvane_core joins them, and bodvane_ldo is the macro. Benches are
-plain ngspice decks in benches/, with block testbenches in benches/blocks/.
+plain ngspice decks in benches/, with block testbenches in benches/blocks/. model/ holds the
+Verilog-A model and the command bench that calibrates it from the blocks at each corner, and
+scripts/ the sweeps, plots and measurement code, which tests/ checks against signals with known
+answers.
 
 ## Drawn blocks
 
@@ -118,16 +123,32 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the drawn blocks and runs every bench of the regulator at the typical corner, printing its figures |
-| `make test` | prints signoff/pending, builds the drawn blocks and runs `signoff run` on every configuration in signoff/ |
+| `make typical` | builds the drawn blocks and runs every bench of the regulator and the model bench at the typical corner, printing their figures |
+| `make test` | prints signoff/pending, runs the measurement code's tests, builds the drawn blocks and runs `signoff run` on every configuration in signoff/ |
 
 `make gds` builds the layouts, `make extracted` the pass array's merged netlist, and
-`make pictures` the layout pictures in doc/. The project also needs KLayout, Magic and netgen.
+`make pictures` the layout pictures in doc/. The project also needs KLayout, Magic, netgen,
+OpenVAF and Python 3 with NumPy.
+
+Longer runs than CI's are make targets, and their results are recorded in doc/:
+
+| Target | What it does |
+|---|---|
+| `make model-params` | calibrates the Verilog-A model at typical with the model bench |
+| `make model-sweeps` | sweeps the model's load over both ranges (doc/model_sweeps.rst) |
+| `make step-train` | runs the model through 1000 load steps in each range (doc/model_sweeps.rst) |
+| `make transistor-sweeps` | rejection against frequency, phase margin against load, load and line steps and output against temperature on the transistors at typical |
+| `make plots` | draws the datasheet's curves from those sweeps into doc/ (installs matplotlib into build/pylib) |
+| `make datasheet-table` | writes doc/characteristics.rst from the last `make test` |
 
 `.ci/run` installs what is missing, calls `make test`, fails unless the verdict is SIGNOFF PASS
 or SIGNOFF OPEN, and prints its own duration.
 
 ## Documents
+
+- doc/datasheet.rst: the macro's datasheet, with its electrical characteristics, curves, layout
+  and behavioural model.
+- doc/model_sweeps.rst: the model across both load ranges and through long step trains.
 
 - doc/design_review.rst: the review findings and the run that covers each.
 - doc/failures.rst: design failures with cause and fix, and attempts at missed limits.
