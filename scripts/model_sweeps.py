@@ -276,8 +276,8 @@ SOURCE = "model, typical"
 def provenance():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":!doc/model_sweeps.rst"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     if changed:
         commit = f"{commit} with uncommitted changes"
     return {"commit": commit, "date": datetime.date.today().isoformat()}
