@@ -26,6 +26,18 @@ class Summarise(unittest.TestCase):
             datasheet_table.summarise([])
 
 
+class Status(unittest.TestCase):
+    def test_limits_both_sides(self):
+        spec = {"min": -2, "max": 2}
+        self.assertEqual(datasheet_table.status(spec, ("a", -1.0), ("b", 1.9)), "met")
+        self.assertEqual(datasheet_table.status(spec, ("a", -2.1), ("b", 1.9)), "not met")
+        self.assertEqual(datasheet_table.status(spec, ("a", -1.0), ("b", 2.1)), "not met")
+
+    def test_stretch(self):
+        spec = {"min": 50, "stretch": True}
+        self.assertEqual(datasheet_table.status(spec, ("a", 49.0), ("b", 51.0)), "stretch, not met")
+
+
 class ReadValues(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
