@@ -12,7 +12,6 @@ import numpy as np  # noqa: E402
 import measure  # noqa: E402
 
 HOLDS = ("vin", "g", "vout", "vx", "eao", "fb")
-NODES = {"g": "xboard.xdut.g", "vout": "vout", "vx": "vx", "eao": "xboard.xdut.eao", "fb": "fb"}
 SOURCES = {"supply": "vsupply", "in": "vvin", "g": "vg", "vout": "vvout", "vx": "vvx", "eao": "veao", "fb": "vfb"}
 
 # BLOCK RUNS
@@ -42,9 +41,9 @@ DEVICES = {
     "mi": "xdriver.xmi.nsg13_hv_pmos", "mn1": "xdriver.xmn1.nsg13_hv_nmos",
     "mo1": "xdriver.xnc1.nsg13_hv_nmos", "mo2": "xdriver.xnc2.nsg13_hv_nmos",
     "mo3": "xdriver.xnc3.nsg13_hv_nmos", "mo4": "xdriver.xnc4.nsg13_hv_nmos",
-    "mp": "xpass.xmp.nsg13_hv_pmos", "mr": "xpass.xmr.nsg13_hv_pmos",
+    "mr": "xpass.xmr.nsg13_hv_pmos",
 }
-QUANTITIES = ("ids", "gm", "gds")
+QUANTITIES = ("ids", "gm")
 
 
 def ac_run(name, holds, driven, vectors):
@@ -68,7 +67,7 @@ def characterise(folder, name, load, range_level, runs):
     runs = "\n\n".join(ac_run(name, *RUNS[name]) for name in runs)
     template = (ROOT / "model" / "characterise.sp").read_text()
     deck = template.format(root=ROOT, range=range_level, load=load, devices="\n".join(devices),
-                           device_vectors="", runs=runs)
+                           runs=runs)
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     title, body = deck.split("\n", 1)
@@ -98,7 +97,6 @@ def parse_prints(text):
             except (ValueError, IndexError):
                 continue
     return values
-
 
 
 # LAWS
@@ -156,6 +154,7 @@ def transfer_fit(h0, h1):
 
 
 def board_admittance(freq):
+    """The output branch of benches/board.inc: bond wire and ESL, ESR, capacitor."""
     s = 2j * math.pi * freq
     return 1 / (s * 1.5e-9 + 10e-3 + 1 / (s * 1e-6))
 
@@ -224,9 +223,9 @@ def calibrate(folder, high, low, load, env):
     ut = thermal_voltage(float(env["SIGNOFF_TEMP"]))
     vref = float(env["SIGNOFF_VREF"])
     ibias = float(env["SIGNOFF_IBIAS"])
-    n = 1.3
-    rdiv = 400e3
-    i_floor = 1e-7
+    n = 1.3  # slope factor of every law; the remainders take what it misses at 20 mA
+    rdiv = 400e3  # four rppd units; its error also lands in the remainders
+    i_floor = 1e-7  # one IBP unit in the feedforward amplifier
     w1 = 2 * math.pi * F1
     measured = responses(folder)
     op = op_values(folder, "characterise")
