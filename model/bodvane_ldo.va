@@ -4,9 +4,10 @@
 
 // EKV interpolation from weak to strong inversion and its inverse
 `define EKV(v, is, vt, n, ut) ((is) * pow(ln(1.0 + limexp(((v) - (vt)) / (2.0 * (n) * (ut)))), 2.0))
+`define EKV_INV(i, is, vt, n, ut) ((vt) + 2.0 * (n) * (ut) * ln(exp(sqrt((i) / (is))) - 1.0))
+
 // smooth ramp for the output clip
 `define SOFTPLUS(y, s) ((s) * ln(1.0 + limexp((y) / (s))))
-`define EKV_INV(i, is, vt, n, ut) ((vt) + 2.0 * (n) * (ut) * ln(exp(sqrt((i) / (is))) - 1.0))
 
 module bodvane_ldo(VIN, VOUT, GND, VREF, IBIAS, RANGE);
     inout VIN, VOUT, GND, VREF, IBIAS, RANGE;
