@@ -210,7 +210,7 @@ that shows it.
        and with it no sample climbs to VIN in the CI run of commit 4f30268. Sample 7 still
        rises 13.2% at the end of the run, because the feedforward amplifier loses XD at 0.1 mA
        in that sample, and the other 39 stay within 0.49% of 1.2 V (release bench with its
-       power-up fallback, on the work tree of commit f762722). Three attempts are recorded and
+       power-up fallback, on the work tree of commit f762722). Five attempts are recorded and
        the row stays listed in signoff/pending.
      - release bench, own row release_peak.
    * - 2

@@ -151,8 +151,15 @@ feedforward amplifier's layout rebuilt to match:
    amplifier follows XD faster at light load: sample 7 climbs to VIN (37.5%). Not kept.
 3. The Ix floor raised from 0.1 to 0.4 uA, so the replica needs less gate drive at light load:
    samples 7 and 9 climb to VIN. Not kept.
+4. The tail floor alone five times stronger (20 nA): sample 7 peaks at 19.1%. Not kept.
+5. The reference floor alone five times stronger (35 nA), for five times the folding current:
+   sample 7 climbs to VIN. Not kept.
 
-The row stays pending with 13.2% as its best figure.
+Probes of sample 7 under attempts 4 and 5 show VX rising at the same rate as before, about
+0.1 V/ms, in step with EAOL's fall, while XD still drifts away from VOUT. Neither the first
+stage's tail nor its folding current limits VX, so stronger floors do not help, and the cause lies
+in how the replica loop holds XD while Ix falls, which has not been found. The row stays pending
+with 13.2% as its best figure.
 
 Start-up settling at 10 uA
 --------------------------

@@ -62,8 +62,8 @@ multi-finger device each, with every wiring capacitor kept, and the regulator si
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 51d2ff5, 2026-12-23, on 8
-cores; the whole CI run took 938 s. The pass array and the feedforward amplifier are simulated
+Figures from the sign-off run of `.ci/run` on a clean clone of commit b2dda9b, 2026-12-23, on 8
+cores; the whole CI run took 972 s (the run of commit 51d2ff5 gave the same figures in 938 s). The pass array and the feedforward amplifier are simulated
 from their extracted layouts, the other blocks from their schematics (signoff prints "on the
 schematic" for every row, because not every block is drawn). Rejection rows run at 1.45 V at every
 corner. Rows marked pending are listed in signoff/pending with their reasons, and the attempts at
