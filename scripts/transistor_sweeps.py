@@ -21,7 +21,6 @@ SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech
 VOUT_TARGET = 1.2
 VIN_NOMINAL = 1.55
 VIN_REJECTION = 1.45
-RUN_LIMIT = 900  # seconds for one ngspice run
 
 REJECTION_LOADS = [("high", 20e-3), ("high", 5e-3), ("high", 1e-3),
                    ("low", 2e-3), ("low", 0.1e-3), ("low", 0.01e-3)]
@@ -129,14 +128,10 @@ class Runner:
         env.setdefault("PDK_ROOT", "/opt/pdk")
         start = time.monotonic()
         self.count += 1
-        try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=RUNS, env=env,
-                                    capture_output=True, text=True, timeout=RUN_LIMIT)
-            log = result.stdout + result.stderr
-            code = result.returncode
-        except subprocess.TimeoutExpired as error:
-            log = error.stdout.decode(errors="replace") if error.stdout else ""
-            code = f"timeout after {RUN_LIMIT} s"
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=RUNS, env=env,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        code = result.returncode
         elapsed = time.monotonic() - start
         self.seconds += elapsed
         (RUNS / f"{name}.log").write_text(log)
