@@ -354,8 +354,7 @@ def law_response(p, op, ut):
 
 # MODEL RUN
 
-MODEL_DECK = """Bodvane model, supply rejection at {load} A
-.include {root}/benches/board.inc
+MODEL_BOARD = """.include {root}/benches/board.inc
 .param vdd={vdd} vref={vref} ibias={ibias}
 .temp {temp}
 
@@ -363,15 +362,17 @@ MODEL_DECK = """Bodvane model, supply rejection at {load} A
 nldo VIN VOUT GND VREF IBIAS RANGE bodvane_model
 .ends bodvane_ldo
 .model bodvane_model bodvane_ldo
-{parameters}
+{card}
 
 vsupply supply 0 dc {{vdd}} ac 1
 vref refsrc 0 {{vref}}
-vrange rangesrc 0 1.2
+vrange rangesrc 0 {range_level}
 xboard supply vin vout refsrc rangesrc bodvane_board
 iload vout 0 {load}
 .nodeset v(vin)={vin0} v(vout)={vout0}
+"""
 
+REJECTION_CONTROL = """
 .control
 set num_threads=1
 op
@@ -390,6 +391,12 @@ quit 0
 """
 
 
+def model_board(card, vdd, vref, ibias, temp, range_level, load, vin0, vout0):
+    """The model on the benches' board fixture, with its operating-point guess."""
+    return MODEL_BOARD.format(root=ROOT, vdd=vdd, vref=vref, ibias=ibias, temp=temp, card=card,
+                              range_level=range_level, load=load, vin0=vin0, vout0=vout0)
+
+
 def model_card(parameters):
     return "\n".join(f"+ {key}={value:.10g}" for key, value in sorted(parameters.items()))
 
@@ -403,10 +410,10 @@ def run_model(folder, parameters, env):
     if result.returncode != 0 or not osdi.is_file():
         raise RuntimeError("openvaf failed:\n" + result.stdout + result.stderr)
     (model_folder / ".spiceinit").write_text(f"osdi '{osdi}'\n")
-    deck = MODEL_DECK.format(root=ROOT, vdd=env["SIGNOFF_VDD"], vref=env["SIGNOFF_VREF"],
-                             ibias=env["SIGNOFF_IBIAS"], temp=env["SIGNOFF_TEMP"],
-                             parameters=model_card(parameters), load=FULL_LOAD,
-                             vin0=parameters["vin0"], vout0=parameters["vout0"])
+    board = model_board(model_card(parameters), env["SIGNOFF_VDD"], env["SIGNOFF_VREF"],
+                        env["SIGNOFF_IBIAS"], env["SIGNOFF_TEMP"], 1.2, FULL_LOAD,
+                        parameters["vin0"], parameters["vout0"])
+    deck = f"Bodvane model, supply rejection at {FULL_LOAD} A\n{board}{REJECTION_CONTROL}"
     (model_folder / "rejection.sp").write_text(deck)
     return run_ngspice(model_folder, "rejection.sp")
 

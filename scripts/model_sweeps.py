@@ -12,7 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 
 OUT = ROOT / "build" / "model_sweeps"
 DOC = ROOT / "doc" / "model_sweeps.rst"
@@ -61,24 +63,9 @@ def calibration(run):
 
 def header(model, title, range_level, load):
     settings = model["settings"]
-    return f"""{title}
-.include {ROOT}/benches/board.inc
-.param vdd={settings['vdd']} vref={settings['vref']} ibias={settings['ibias']}
-.temp {settings['temp']}
-
-.subckt bodvane_ldo VIN VOUT GND VREF IBIAS RANGE
-nldo VIN VOUT GND VREF IBIAS RANGE bodvane_model
-.ends bodvane_ldo
-.model bodvane_model bodvane_ldo
-{model['card']}
-
-vsupply supply 0 dc {{vdd}} ac 1
-vref refsrc 0 {{vref}}
-vrange rangesrc 0 {range_level}
-xboard supply vin vout refsrc rangesrc bodvane_board
-iload vout 0 {load}
-.nodeset v(vin)={model['vin0']} v(vout)={model['vout0']}
-"""
+    board = model_bench.model_board(model["card"], settings["vdd"], settings["vref"], settings["ibias"],
+                                    settings["temp"], range_level, load, model["vin0"], model["vout0"])
+    return f"{title}\n{board}"
 
 
 def run_ngspice(model, name, deck):
