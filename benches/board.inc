@@ -40,6 +40,18 @@ xsupply SUPPLY VIN bodvane_supply
 rref REFSRC ref 1k
 rrange RANGESRC sel 1k
 ibias VIN ib {ibias}
-xdut VIN VINF VOUT 0 ref ib sel FBDIV FBEA VXAMP VXGATE bodvane_core
+xdut VIN VINF VOUT 0 ref ib sel FBDIV FBEA VXAMP VXGATE rh rhb rh rhb bodvane_core
 xoutput VOUT bodvane_output
 .ends bodvane_open_board
+
+* CROSSED BOARD
+* The macro with the feedforward amplifier's range lines crossed, so it takes the other range's
+* setting while the rest of the macro follows RANGE.
+.subckt bodvane_crossed_board SUPPLY VIN VOUT REFSRC RANGESRC
+xsupply SUPPLY VIN bodvane_supply
+rref REFSRC ref 1k
+rrange RANGESRC sel 1k
+ibias VIN ib {ibias}
+xdut VIN VIN VOUT 0 ref ib sel fb fb vx vx rh rhb rhb rh bodvane_core
+xoutput VOUT bodvane_output
+.ends bodvane_crossed_board
