@@ -18,13 +18,23 @@ set num_threads=1
 optran 1 1 1 0 0 0
 save vout vxamp vprobe#branch
 set pm_least = 180
+set pm_xd2 = 180
 
-set tags = ( high_100u high_20m low_10u low_2m )
-set loads = ( 100u 20m 10u 2m )
-foreach index 1 2 3 4
+* The last four runs repeat the loads with the XD wire estimate doubled.
+let cxd = @c.xboard.xdut.xwxd.c1[capacitance]
+set tags = ( high_100u high_20m low_10u low_2m xd2_high_100u xd2_high_20m xd2_low_10u xd2_low_2m )
+set loads = ( 100u 20m 10u 2m 100u 20m 10u 2m )
+foreach index 1 2 3 4 5 6 7 8
   set tag = $tags[$index]
   alter iload dc = $loads[$index]
   if $index eq 3
+    alter vrange dc = 0
+  end
+  if $index eq 5
+    alter vrange dc = 1.2
+    alter @c.xboard.xdut.xwxd.c1[capacitance] = 2*cxd
+  end
+  if $index eq 7
     alter vrange dc = 0
   end
   op
@@ -58,11 +68,18 @@ foreach index 1 2 3 4
   let pm = 180 + phase_fc
   echo "fc_hz_$tag = $&fc_hz"
   echo "pm_deg_$tag = $&pm"
-  if pm lt $pm_least
-    set pm_least = "$&pm"
+  if $index le 4
+    if pm lt $pm_least
+      set pm_least = "$&pm"
+    end
+  else
+    if pm lt $pm_xd2
+      set pm_xd2 = "$&pm"
+    end
   end
 end
 
 echo "pm_deg = $pm_least"
+echo "pm_xd2_deg = $pm_xd2"
 .endc
 .end
