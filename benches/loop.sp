@@ -19,6 +19,9 @@ optran 1 1 1 0 0 0
 save vout fbdiv vprobe#branch
 set pm_high = 180
 set pm_low = 180
+set lf_cross = 0
+set gm_lf_least = 1e6
+set lf_distance_least = 180
 
 set tags = ( high_100u high_500u high_2m high_8m high_20m low_10u low_50u low_200u low_800u low_2m )
 set loads = ( 100u 500u 2m 8m 20m 10u 50u 200u 800u 2m )
@@ -68,13 +71,35 @@ foreach index 1 2 3 4 5 6 7 8 9 10
   let distance = abs(loop_deg + 180) + 1e6*(f lt fc_hz)
   let pick = distance le vecmin(distance)
   let gm_hf = -vecmax(loop_db*pick - 1e6*(1 - pick))
-  let distance = abs(loop_deg + 180) + 1e6*(f gt fc_hz)
-  let pick = distance le vecmin(distance)
-  let gm_lf = vecmax(loop_db*pick - 1e6*(1 - pick))
   echo "fc_hz_$tag = $&fc_hz"
   echo "pm_deg_$tag = $&pm"
   echo "gm_hf_db_$tag = $&gm_hf"
-  echo "gm_lf_db_$tag = $&gm_lf"
+
+  * LOW-FREQUENCY MARGIN
+  * Over-cancellation can turn the phase through -180 degrees below crossover. Where it does, the
+  * loop gain there is the margin. Where it does not, the least distance of the phase from -180
+  * degrees below crossover is printed instead.
+  let wrapped = loop_deg + 180 - 360*floor((loop_deg + 360)/360)
+  let points = length(wrapped)
+  let before = wrapped[0,points-2]
+  let after = wrapped[1,points-1]
+  let below = f[0,points-2] lt fc_hz
+  let crossing = (before*after le 0)*(abs(before - after) lt 180)*below
+  let crossings = vecmax(crossing)
+  if crossings gt 0
+    let gm_lf = vecmin(loop_db[0,points-2]*crossing + 1e6*(1 - crossing))
+    echo "gm_lf_db_$tag = $&gm_lf"
+    set lf_cross = 1
+    if gm_lf lt $gm_lf_least
+      set gm_lf_least = "$&gm_lf"
+    end
+  else
+    let distance = vecmin(abs(wrapped) + 1e6*(f ge fc_hz))
+    echo "lf_phase_distance_deg_$tag = $&distance"
+    if distance lt $lf_distance_least
+      set lf_distance_least = "$&distance"
+    end
+  end
   if $index le 5
     if pm lt $pm_high
       set pm_high = "$&pm"
@@ -88,5 +113,10 @@ end
 
 echo "pm_high_deg = $pm_high"
 echo "pm_low_deg = $pm_low"
+echo "lf_phase_crossings = $lf_cross"
+echo "lf_phase_distance_deg = $lf_distance_least"
+if $lf_cross eq 1
+  echo "gm_lf_db = $gm_lf_least"
+end
 .endc
 .end

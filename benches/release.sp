@@ -13,7 +13,9 @@ iload vout 0 pwl(0 20m 20u 20m 21u 0.1m 6m 0.1m)
 * After the release Ix falls to its floor through EAOL (about 0.45 ms at the slow corner), and the
 * feedforward amplifier then recovers at its floor currents, so a pass device held on by the
 * injection can start to climb after VOUT has looked quiet for a millisecond. The run lasts 6 ms,
-* more than ten EAOL time constants, and fails if VOUT still moves over its last millisecond.
+* more than ten EAOL time constants, and fails if VOUT moves by more than 0.5 mV over its last
+* millisecond. A held-on pass device climbs about a thousand times faster. The slow settling of Ix
+* itself moves VOUT by about 0.2 mV/ms at 6 ms at slow_cold.
 * Where Newton, gmin and source stepping all fail, ngspice powers the circuit up for 3 ms and
 * takes the end state, and the run fails if VOUT still moves before the release.
 .control
@@ -34,7 +36,7 @@ meas tran tail_start avg v(vout) from=5m to=5.1m
 meas tran tail_end avg v(vout) from=5.9m to=6m
 let slope = 1e3*(tail_end - tail_start)/0.9
 echo "end_slope_mv_per_ms = $&slope"
-if abs(slope) gt 0.2
+if abs(slope) gt 0.5
   echo "Error: VOUT still moves $&slope mV/ms at the end of the run"
   quit 1
 end
