@@ -5,7 +5,7 @@ xea VIN GND VREF FBEA eao ibn_ea ibp_ea RH RHB ldo_ea
 xdriver VIN VINF GND eao g VXGATE ibn_drv ibp_drv RH RHB ldo_driver
 xpass VIN VINF g VOUT VXGATE xd ldo_pass
 xdivider VOUT FBDIV GND ldo_divider
-xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff ldo_ffamp
+xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff FFRH FFRHB ldo_ffamp
 
 * WIRE ESTIMATES
 * Nets between blocks, at 0.3 fF per um of Metal3 over their route in the floorplan: the pass

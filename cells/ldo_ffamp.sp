@@ -1,4 +1,4 @@
-.subckt ldo_ffamp VINF GND VOUT EAO VX XD IBN IBP
+.subckt ldo_ffamp VINF GND VOUT EAO VX XD IBN IBP RH RHB
 
 * BIAS TERMINATIONS
 xbn IBN IBN VINF VINF sg13_hv_pmos w=10u l=1u ng=2           ; IBN diode, 1 uA
@@ -16,15 +16,28 @@ xcf EAOL GND cap_cmim w=115u l=115u                          ; 20 pF
 xcbs vcb IBN VINF VINF sg13_hv_pmos w=5u l=1u ng=1           ; quarter of the IBN diode
 xcb1 vcb vcb cbm GND sg13_hv_nmos w=4u l=1u ng=1             ; upper diode
 xcb2 cbm cbm GND GND sg13_hv_nmos w=4u l=1u ng=1             ; lower diode, vcb near 1 V
-xns xs EAOL GND GND sg13_hv_nmos w=10u l=1u ng=2             ; two MN1 fingers, MR near MP density at 1.45 V
-xnf xs IBP GND GND sg13_hv_nmos w=1u l=4u ng=1               ; one IBP unit, 0.1 uA floor
-xnc XD vcb xs GND sg13_hv_nmos w=10u l=0.5u ng=2            ; low Vgs keeps xs up at 27 uA
+xns xs EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1            ; half an MN1 finger, 1/12 in the low range
+xnsh1 xsh EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1         ; two more in the high range, 1/4
+xnsh2 xsh EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1
+xnss xs RH xsh GND sg13_hv_nmos w=10u l=0.45u ng=2           ; range switch, wide so that ripple on RH barely moves it
+xnc XD vcb xs GND sg13_hv_nmos w=10u l=0.5u ng=2             ; low Vgs keeps xs up at full load
+
+* PULL-UP REPLICA
+* MN1 also sinks the driver's standing 0.25 uA pull-up on G, which would set Ix at light load. One
+* 22 nA source per sink unit returns that share into xs. The floor has its own cascode, so a
+* replica that outruns the sink when MN1 turns off after a release cuts only the copied part.
+xpr xs IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1         ; 1/48 of IBN, one sink unit's pull-up share
+xprh1 prh IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1      ; one for each high-range unit
+xprh2 prh IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1
+xprs xs RHB prh VINF sg13_hv_pmos w=1u l=0.45u ng=1          ; range switch
+xnf xf IBP GND GND sg13_hv_nmos w=1u l=4u ng=1               ; one IBP unit, 0.1 uA floor
+xncf XD vcb xf GND sg13_hv_nmos w=1u l=0.5u ng=1             ; floor cascode
 
 * FIRST-STAGE BIAS
-* The pair gets only about Ix/65 so that its zero gm/Cc stays well below the
-* crossover set by MR. The fold branches carry about four times the pair
-* current to keep the fold and mirror poles above that crossover.
-xnt tail EAOL GND GND sg13_hv_nmos w=0.5u l=4u ng=1          ; tail, about Ix/65
+* The pair takes about 1/200 of MN1's current in both ranges, so that its zero gm/Cc stays well
+* below the crossover set by MR. The fold branches carry about four times the pair current to keep
+* the fold and mirror poles above that crossover.
+xnt tail EAOL GND GND sg13_hv_nmos w=0.5u l=4u ng=1          ; tail, about MN1/200
 xntf tail IBP GND GND sg13_hv_nmos w=0.5u l=40u ng=1         ; tail floor, 4 nA
 xnr vpc EAOL GND GND sg13_hv_nmos w=0.5u l=4u ng=1           ; reference, matches xnt
 xnrf vpc IBP GND GND sg13_hv_nmos w=1u l=60u ng=1            ; reference floor, 7 nA
@@ -42,12 +55,12 @@ xpcl mirl vpc foldl VINF sg13_hv_pmos w=10u l=0.4u ng=4      ; 4x xpb2
 xpcr VX vpc foldr VINF sg13_hv_pmos w=10u l=0.4u ng=4        ; matches xpcl
 
 * NMOS SELF-CASCODE MIRROR
-xnml mirs mirl GND GND sg13_hv_nmos w=1u l=2u ng=2           ; weak bottom device
+xnml mirs mirl GND GND sg13_hv_nmos w=4u l=8u ng=2           ; large for matching at the Ix floor
 xncl mirl mirl mirs GND sg13_hv_nmos w=10u l=1u ng=2         ; 20x bottom strength
-xnmr outs mirl GND GND sg13_hv_nmos w=1u l=2u ng=2           ; matches xnml
+xnmr outs mirl GND GND sg13_hv_nmos w=4u l=8u ng=2           ; matches xnml
 xncr VX mirl outs GND sg13_hv_nmos w=10u l=1u ng=2           ; matches xncl
 
 * COMPENSATION
-xcc XD foldr cap_cmim w=5.1u l=5.1u                          ; 40 fF into the low-impedance fold node
+xcc XD foldr cap_cmim w=8.8u l=8.8u                          ; 116 fF into the low-impedance fold node, margin for twice the XD wire
 
 .ends ldo_ffamp

@@ -33,7 +33,7 @@ cvx vx 0 100f                                                  ; wire estimate
 vprobe vxo vx dc 0 ac 0
 iprobe 0 vxo dc 0 ac 0
 
-xff vinf 0 vout eao vxo xd ibn ibp ldo_ffamp
+xff vinf 0 vout eao vxo xd ibn ibp vin 0 ldo_ffamp                ; high range
 
 * MN1 FOR THE EAO LEVELS
 xmn1 dmn1 gmn1 0 0 sg13_hv_nmos w=30u l=1u ng=6
