@@ -4,6 +4,12 @@
 xdiode_p IBN IBN VIN VIN sg13_hv_pmos w=8u l=2u ng=4 $ 4 PMOS units at 0.25 uA
 xdiode_n IBP IBP GND GND sg13_hv_nmos w=4u l=2u ng=4 $ 4 NMOS units at 0.25 uA
 
+* IBN BYPASS
+* The IBN line's wire capacitance to ground holds the PMOS gates still while VIN moves, which
+* put the ripple into every PMOS source of the amplifier and cost about 1 dB of rejection at
+* slow_hot. The capacitor ties IBN to VIN above the diode's corner.
+xibn_bypass IBN VIN cap_cmim w=26u l=26u $ 1 pF, twenty times the line's estimate
+
 * PMOS CASCODE BIAS
 xcasc_p_sink casc_p IBP GND GND sg13_hv_nmos w=1u l=2u ng=1 $ one NMOS unit
 xcasc_p_diode casc_p casc_p VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 $ weak diode, fold nodes 0.2 V below VIN

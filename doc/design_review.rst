@@ -233,3 +233,161 @@ that shows it.
        power-up at slow_cold the 1 MHz rejection is 50.7 dB, and 52.0 dB 1 ms after the step,
        against 53.1 dB settled in AC (settling and psrr_high benches).
      - settling bench, own row settling_rejection_1m.
+
+Review of the landed design
+---------------------------
+
+The landed design (every locked row met at five corners with the pass array and the
+feedforward amplifier extracted, the Verilog-A model, the sweeps and the datasheet) was reviewed
+by reading its netlists, layout scripts, benches and model, and by simulating outside the
+project. The changed plan was then read once more (V1 to V5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - model_agreement holds by construction, because each block's remainder is made exact at
+       1 MHz, the frequency that the row compares. Away from that point the model reads 8 to
+       12 dB low.
+     - serious
+     - Open. The model is refitted over every characterised frequency in both ranges by later
+       work, and its documents are corrected then.
+     - Not yet covered. The own rows at 100 kHz and 10 MHz at 20 mA, 1 MHz at 2 mA and 1 mA in
+       the low range are not built yet.
+   * - R20
+     - The wire estimates on XD, VX and G went when the two blocks were drawn, but those nets
+       run between blocks. 100 fF on XD took the feedforward loop to 43.1 degrees at fast_hot.
+     - serious
+     - bodvane_core carries a wire estimate on every net between blocks (XD and VX 100 fF, G
+       and EAO 120 fF, FB 30 fF, the range lines 150 fF, the bias lines 45 to 90 fF), at
+       0.3 fF per um of Metal3 over the floorplan's routes. The feedforward amplifier's
+       compensation was set again with them.
+     - ffamp_loop at every corner (ffamp_phase_margin), its second pass with the XD estimate
+       doubled (own row ffamp_margin_double_xd, fast_hot), psrr_high at every corner.
+   * - R21
+     - The loop bench's low-frequency gain margin took the sample nearest -180 degrees below
+       crossover, where the phase never came near it, and so reported the last sample before
+       crossover.
+     - minor
+     - The loop bench reports gm_lf_db only where the phase truly crosses -180 degrees below
+       crossover, and otherwise the least distance of the phase from -180 degrees
+       (lf_phase_distance_deg), with the count of loads that cross.
+     - loop bench, every corner.
+   * - R22
+     - RANGE switched only the error amplifier, while the specification asks it to scale the
+       feedforward gain too.
+     - serious
+     - RANGE switches the Ix sink's ratio, so the replica's current density is set in each
+       range where that range rejects best. The injection ratio stays m = 4 (V1). The README's
+       block diagram says which blocks take RH and RHB.
+     - psrr_low and its crossed regulator, whose feedforward amplifier keeps the high range's
+       setting (range_gain_band_db, range_gain_1m_db), every corner.
+   * - R23
+     - doc/crossings.rst holds runs of an older design.
+     - minor
+     - Open. The crossings are rerun once the circuits of this round are final.
+     - doc/crossings.rst, run outside CI.
+   * - R24
+     - In mismatch sample 7 the release figure was a still-rising VOUT at the end of a 2 ms
+       run. The feedforward amplifier's NMOS mirror lost its ratio at the Ix floor, VX
+       collapsed and the injection mirror sank 249 uA from G against a 0.25 uA pull-up.
+     - blocking
+     - The mirror is sized for current matching at the Ix floor, and the injection is bounded
+       so that no state of the feedforward amplifier can sink more from G than the error
+       amplifier can oppose. The release bench runs 6 ms, fails when VOUT moves by more than
+       0.5 mV over its last millisecond, and prints Ix at its end.
+     - release_peak (40 samples, slow_cold, 1.65 V) and the own row release_peak_corners
+       (every corner, 1.65 V).
+   * - R25
+     - Output noise is 72 uV rms from 10 Hz to 10 MHz at typical and 20 mA.
+     - serious
+     - Open. Later work on the divider, the input pair and the soft start.
+     - Not yet covered. The noise bench is not built yet.
+   * - R26
+     - A 2 ms VIN ramp ends the soft start while the pass device is in dropout, and VOUT
+       overshoots by 4.3%.
+     - serious
+     - Open. Later work clamps EAO in dropout or holds the soft start.
+     - Not yet covered. The startup bench ramps VIN in 10 us only.
+   * - R27
+     - With 0.5 uF the loop has 36.5 degrees, and a 1 uF ceramic part can keep about 0.7 uF.
+     - serious
+     - Open. Later work sets the loop for 0.7 uF.
+     - Not yet covered. The loop bench at 0.7 uF is not built yet.
+   * - R28
+     - MR has one dummy each side and sits 4.6 um off MP's centroid, the array has no guard
+       rings and no GND port, and its pins are text labels only.
+     - serious
+     - Open. The pass array is redrawn with the whole macro.
+     - Not yet covered. ldo_pass DRC, LVS and row, and the macro's LEF check, once redrawn.
+   * - R29
+     - scripts/merge_fingers.py has no test, its Makefile rule does not depend on
+       cells/ldo_pass.sp, and the README gave wrong speed and size figures.
+     - minor
+     - Open except for the README figures, which are corrected.
+     - Not yet covered.
+   * - R30
+     - The feedforward amplifier's fold pair is drawn ABAB and no matched group has end
+       dummies. The planted layout fault has no electrical effect in the product.
+     - minor
+     - Open. Taken up when the amplifier's layout is drawn again with the whole macro.
+     - Not yet covered.
+   * - R31
+     - The block testbenches set corners by their own library lines, the driver's stands in
+       ideal sources for its neighbours, and the startup figure was taken against the final
+       VOUT.
+     - minor
+     - Open. Later work moves the block benches under signoff with real neighbours.
+     - Not yet covered.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Switching the injection ratio m with RANGE breaks m x gm_MI = gm_MD and MJ's margin, and
+       at 10 uA most of MN1's current is the standing pull-up, which Ix copied.
+     - serious
+     - m stays 4 in both ranges. RANGE switches the Ix sink's ratio, and a replica of the
+       pull-up, scaled with that ratio, is taken out of Ix.
+     - psrr_low and its crossed regulator; light_load (regulation_mismatch_10u).
+   * - V2
+     - A feedforward capacitor across the divider makes beta 1 above its pole and costs phase
+       margin at 0.7 uF.
+     - serious
+     - Open. Taken up with the noise and output capacitor work.
+     - Not yet covered.
+   * - V3
+     - A fixed branch limit on the injection mirror never acts at release, because it must pass
+       about 90 uA at full load while the error amplifier opposes only the 0.25 uA pull-up.
+     - serious
+     - The bound on the injection is not a fixed limit (see R24).
+     - release_peak, release_peak_corners, loop at 10 uA.
+   * - V4
+     - With a range-set replica density the low range's quiescent current rises, and a lower
+       divider resistance for noise would push it past 60 uA.
+     - serious
+     - The quiescent table of the plan is redone with the chosen Ix ratio (README). The divider
+       is unchanged in this round.
+     - iq (quiescent_low).
+   * - V5
+     - Ix reaches its floor about four EAOL time constants after a release, so a runaway can
+       start after VOUT has looked quiet for a millisecond.
+     - serious
+     - The release bench runs 6 ms, more than ten EAOL time constants, and fails on a slope
+       over its last millisecond.
+     - release bench.
