@@ -1,6 +1,8 @@
 * Bodvane gate driver
-.subckt ldo_driver VIN VINF GND EAO G VX IBN IBP RH RHB
-* RH and RHB are unused. At 1 mA the low range rejects best with m = 4, the ratio of the high range.
+.subckt ldo_driver VIN VINF GND EAO GATE VX IBN IBP RH RHB
+* GATE is the pass gate. G is MD's drain, where MN1, the injection and the pull-up sum.
+* RH and RHB switch only the regulated diode's bias. At 1 mA the low range rejects best with
+* m = 4, the ratio of the high range.
 
 * BIAS
 xbp IBN IBN VIN VIN sg13_hv_pmos w=4u l=2u               ; IBN termination, port above 0.5 V at slow_cold
@@ -15,7 +17,7 @@ xbvp vcp vcp VINF VIN sg13_hv_pmos w=0.5u l=3u           ; strong Vsg, VCP near 
 * top-level operating point did not converge.
 xmn1 n1 EAO GND GND sg13_hv_nmos w=30u l=1u ng=6         ; fixed by the error amplifier
 xmn1c G VIN n1 GND sg13_hv_nmos w=60u l=0.45u ng=6       ; gate on VIN, see above
-xmd G G VIN VIN sg13_hv_pmos w=28u l=0.4u ng=4           ; 4 units, diode, 1:400 to MP
+xmd G GATE VIN VIN sg13_hv_pmos w=28u l=0.4u ng=4        ; 4 units, regulated diode, 1:400 to MP
 
 * G PULL-UP
 * A standing pull-up keeps MN1 conducting at the lightest load. For about 1 ms after power-up Ix
@@ -44,4 +46,33 @@ xnc4 G vcn s4 GND sg13_hv_nmos w=20u l=0.45u ng=2
 * A passive RC with its corner near 1 kHz. MJ's gate follows VINF above it.
 xrxl VX VXL GND rhigh w=0.5u l=5900u                     ; about 16 MOhm
 xcxl VXL VINF cap_cmim w=82u l=82u                       ; 10 pF
+
+* REGULATED DIODE
+* MA and MO close a loop around MD that holds G still, so MD carries exactly the current summed at
+* G while MO drives the pass gate. The loop gain is the product of the two mirror ratios (3), so
+* the gate pole moves up by about three. MDL loads G near 20 MHz, above the loop's unity gain.
+xmdl G G VIN VIN sg13_hv_pmos w=14u l=0.4u ng=2          ; 4 uA, sets the pole at G
+xma e G VIN VIN sg13_hv_pmos w=28u l=0.4u ng=4           ; 8 uA, twice MDL
+xmel e e GND GND sg13_hv_nmos w=16u l=1u ng=4            ; 8 uA, long to follow MO
+xmo GATE e GND GND sg13_hv_nmos w=24u l=1u ng=6          ; 12 uA, 1.5 times MEL
+xpa GATE IBN VIN VIN sg13_hv_pmos w=12u l=2u             ; 3 uA, low range
+xpb pb IBN VIN VIN sg13_hv_pmos w=36u l=2u               ; 9 uA more, high range
+xpbs GATE RHB pb VIN sg13_hv_pmos w=4u l=0.45u           ; range switch
+
+* Above the loop's bandwidth the feedforward amplifier's phase error reaches G and, through the
+* loop, the pass gate. The capacitor hands that current to the gate directly, as the plain diode
+* did. It also puts a right-half-plane zero in the loop, so the loop gain times this capacitor must
+* stay below the gate's capacitance at the lightest load (about 6 pF). With 10 pF and a loop gain
+* of 4 the gate ran away at 10 uA and at 100 uA.
+xcdg G GATE cap_cmim w=45u l=45u                         ; 3 pF, 10 MHz rejection
+
+* MDL SINK
+* MDL's current is sunk here rather than by MN1, so Ix still copies MD's current. The sink is set
+* a little below MDL's current, which moves with GATE through MO's drain, because any excess of the
+* sink is drawn from G by MD and holds the pass device on after a release. MN1 takes the remainder
+* (0.1 uA at 10 uA, up to 1.2 uA at 20 mA).
+xsa sa IBP GND GND sg13_hv_nmos w=0.8u l=2u              ; 0.8 uA, low range
+xsb sb IBP GND GND sg13_hv_nmos w=3u l=2u                ; about 2.4 uA more, high range
+xsbs sa RH sb GND sg13_hv_nmos w=2u l=0.45u              ; range switch
+xsc G vcn sa GND sg13_hv_nmos w=4u l=0.45u               ; cascode, G carries the ripple
 .ends ldo_driver
