@@ -9,11 +9,20 @@ iibn ibn 0 {ibias}
 iibp vin ibp {ibias}
 
 * IX SETTING
-* EAO sits on one MN1 finger, so the Ix sink's two fingers carry twice ieao plus the 0.1 uA floor.
+* EAO sits on one MN1 finger. Each sink unit is half of it, so the sink carries twice ieao in the
+* high range (four units) and half of ieao in the low range (one unit). The replica returns 22 nA
+* per unit that the bench's MN1 does not carry, so ieao stands for MN1's finger current with its
+* share of the driver's pull-up. The 0.1 uA floor adds to both.
 ieao vin eao 12.45u
 xmn1 eao eao 0 0 sg13_hv_nmos w=5u l=1u ng=1
 
-xdut vinf 0 vout eao vxamp xd ibn ibp ldo_ffamp
+* RANGE
+* vhigh is 1 in the high range (RH at VIN, RHB at 0) and 0 in the low range.
+vhigh high 0 1
+brh rh 0 v = v(vin)*v(high)
+brhb rhb 0 v = v(vin)*(1-v(high))
+
+xdut vinf 0 vout eao vxamp xd ibn ibp rh rhb ldo_ffamp
 
 * LOADS
 xmr xd vxgate vinf vin sg13_hv_pmos w=14u l=0.4u ng=2
@@ -32,12 +41,15 @@ optran 1 1 1 0 0 0
 save xd vxamp vprobe#branch vvout#branch
 set pm_least = 180
 
-* Ix of 25, 0.2, 2.5 and 0.1 uA: 20 mA and 100 uA in the high range, 2 mA and 10 uA in the low.
+* Ix of about 25, 0.12, 0.72 and 0.1 uA at typical: 20 mA and 100 uA in the high range, 2 mA and
+* 10 uA in the low range, where 10 uA leaves only the floor.
 set tags = ( high_20m high_100u low_2m low_10u )
 set drives = ( 12.45u 50n 1.2u 1p )
+set ranges = ( 1 1 0 0 )
 foreach index 1 2 3 4
   set tag = $tags[$index]
   alter ieao dc = $drives[$index]
+  alter vhigh dc = $ranges[$index]
   set before = $curplot
   op
   strcmp unchanged $curplot $before

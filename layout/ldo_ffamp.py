@@ -57,7 +57,7 @@ def boxes(cell, name):
 # NETS ON SPINES
 # Each net that leaves its row runs on a vertical Metal3 spine left of the rows.
 SPINES = ["GND", "VINF", "IBP", "IBN", "VOUT", "EAO", "EAOL", "XD", "VX",
-          "vcb", "xs", "tail", "vpc", "foldl", "foldr", "mirl"]
+          "vcb", "xs", "xf", "tail", "vpc", "foldl", "foldr", "mirl", "RH", "RHB"]
 spine_x = {net: -1.6 - SPINE_PITCH * index for index, net in enumerate(SPINES)}
 spine_ys = {net: [] for net in SPINES}
 tracks = {}                      # (row, net) -> [y, xmin, xmax]
@@ -73,6 +73,8 @@ def track_point(row, net, x):
 # A group is placed as one run of instances. Every instance is one PCell given as
 # (model, w, l, ng, source, drain, gate, gate side); instances with the same gate and
 # side share one poly bar, contacted at the group's left end (top) or right end (bottom).
+# A dummy has every terminal on the row's rail and its own gate contact, below at the
+# group's left end and above at its right end, where no bar of the group passes.
 def build_row(row, y0, groups, above, below, tap_net, pmos):
     wmax = max(instance[1] / instance[3] for group in groups for instance in group)
     for index, net in enumerate(above):
@@ -91,15 +93,35 @@ def build_row(row, y0, groups, above, below, tap_net, pmos):
         via(x, y, "Metal1", "Metal2")
         track_point(row, net, x)
 
+    def tie_dummy(cell, x, finger, below):
+        metal = boxes(cell, "Metal1")
+        x0, _, x1, _ = boxes(cell, "GatPoly")[0]
+        xc = x + (x0 + x1) / 2
+        if below:
+            rect("GatPoly", x + x0, y0, x + x1, y0 - 0.85)
+            y = y0 - 0.6
+            block_top = y0 + finger / 2
+        else:
+            rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
+            y = y0 + finger + 0.6
+            block_top = y + 0.155
+        square("Cont", xc, y, 0.08)
+        rect("Metal1", x + metal[0][0], tap_y + 0.5, x + metal[-1][2], block_top)
+
     x = 0.0
     for group in groups:
         group_start = x
         bars = {}
-        for model, w, l, ng, source, drain, gate, side in group:
+        for position, (model, w, l, ng, source, drain, gate, side) in enumerate(group):
             cell = place(model, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
             finger = w / ng
             for index, (x0, _, x1, _) in enumerate(boxes(cell, "Metal1")):
                 run_to(drain if index % 2 else source, x + (x0 + x1) / 2, y0 + finger / 2, x1 - x0)
+            right = x + boxes(cell, "Activ")[0][2]
+            if side == "dummy":
+                tie_dummy(cell, x, finger, position == 0)
+                x = right + GAP_FINGER
+                continue
             for x0, _, x1, _ in boxes(cell, "GatPoly"):
                 if side == "top":
                     rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
@@ -108,7 +130,6 @@ def build_row(row, y0, groups, above, below, tap_net, pmos):
                 span = bars.setdefault((gate, side, finger), [1e9, -1e9])
                 span[0] = min(span[0], x + x0)
                 span[1] = max(span[1], x + x1)
-            right = x + boxes(cell, "Activ")[0][2]
             x = right + GAP_FINGER
         for (gate, side, finger), (x0, x1) in bars.items():
             if side == "top":
@@ -154,48 +175,66 @@ def pair(first, second, order):
     return [first if letter == "A" else second for letter in order]
 
 
+def dummied(fingers, rail):
+    model, w, l = fingers[0][:3]
+    dummy = (model, w / fingers[0][3], l, 1, rail, rail, rail, "dummy")
+    return [dummy] + fingers + [dummy]
+
+
 N = "nmosHV"
 P = "pmosHV"
 
 # ROW A: LONG NMOS
-# Tails' floors and the IBP diode, whose ten 1 um fingers are the 0.1 uA units.
+# The floors and the IBP diode, whose ten 1 um fingers are the 0.1 uA units.
 row_a = build_row("a", 0.0, [
-    [(N, 10, 4, 10, "GND", "IBP", "IBP", "top")],
-    [(N, 1, 4, 1, "GND", "xs", "IBP", "top")],
-    [(N, 0.5, 40, 1, "GND", "tail", "IBP", "top")],
-    [(N, 1, 60, 1, "GND", "vpc", "IBP", "top")],
-], ["IBP", "vpc", "tail", "xs"], [], "GND", False)
+    [(N, 10, 4, 10, "GND", "IBP", "IBP", "top")],                # xbp
+    [(N, 1, 4, 1, "GND", "xf", "IBP", "top")],                   # xnf
+    [(N, 0.5, 40, 1, "GND", "tail", "IBP", "top")],              # xntf
+    [(N, 1, 60, 1, "GND", "vpc", "IBP", "top")],                 # xnrf
+], ["IBP", "vpc", "tail", "xf"], [], "GND", False)
 
 # ROW C: PMOS
+# Five fingers a side cannot share one centroid in a line, so the fold pair's centroids are
+# 0.2 of a finger pitch apart.
 y_row_c = row_a[2] + 5.5
 row_c = build_row("c", y_row_c, [
-    [(P, 10, 1, 2, "VINF", "IBN", "IBN", "top")],
-    [(P, 5, 1, 1, "VINF", "vcb", "IBN", "top")],
-    [(P, 1, 4, 1, "VINF", "pbk", "vpc", "top")],
-    [(P, 2.5, 0.4, 1, "pbk", "vpc", "vpc", "top")],
-    pair((P, 1, 4, 1, "VINF", "foldl", "vpc", "top"),
-         (P, 1, 4, 1, "VINF", "foldr", "vpc", "top"), "ABABABABAB"),
-    pair((P, 2.5, 0.4, 1, "foldl", "mirl", "vpc", "top"),
-         (P, 2.5, 0.4, 1, "foldr", "VX", "vpc", "top"), "ABBAABBA"),
-], ["IBN", "vcb", "vpc", "pbk", "mirl", "VX"], ["foldl", "foldr"], "VINF", True)
+    [(P, 10, 1, 2, "VINF", "IBN", "IBN", "top")],                # xbn
+    [(P, 5, 1, 1, "VINF", "vcb", "IBN", "top")],                 # xcbs
+    [(P, 1, 4, 1, "VINF", "pbk", "vpc", "top")],                 # xpb1
+    [(P, 2.5, 0.4, 1, "pbk", "vpc", "vpc", "top")],              # xpb2
+    dummied(pair((P, 1, 4, 1, "VINF", "foldl", "vpc", "top"),
+                 (P, 1, 4, 1, "VINF", "foldr", "vpc", "top"), "ABBABAABBA"), "VINF"),
+    dummied(pair((P, 2.5, 0.4, 1, "foldl", "mirl", "vpc", "top"),
+                 (P, 2.5, 0.4, 1, "foldr", "VX", "vpc", "top"), "ABBAABBA"), "VINF"),
+    [(P, 0.5, 2.4, 1, "VINF", "xs", "IBN", "top"),               # xpr
+     (P, 0.5, 2.4, 1, "VINF", "prh", "IBN", "top"),              # xprh1
+     (P, 0.5, 2.4, 1, "VINF", "prh", "IBN", "top"),              # xprh2
+     (P, 0.5, 2.4, 1, "VINF", "prh", "IBN", "top")],             # xprh3
+    [(P, 1, 0.45, 1, "prh", "xs", "RHB", "top")],                # xprs
+], ["IBN", "vcb", "vpc", "pbk", "mirl", "VX", "xs", "prh", "RHB"], ["foldl", "foldr"], "VINF", True)
 
 # ROW B: NMOS
-below_b = ["tail", "xs", "VOUT", "mirs", "outs"]
+below_b = ["tail", "xs", "VOUT", "mirs", "outs", "xsh", "xf"]
 y_row_b = row_c[2] + 1.5 + 1.5 + TRACK_PITCH * len(below_b) + 1.1
 row_b = build_row("b", y_row_b, [
-    [(N, 4, 1, 1, "GND", "cbm", "cbm", "top")],
-    [(N, 4, 1, 1, "cbm", "vcb", "vcb", "top")],
-    [(N, 10, 0.5, 2, "xs", "XD", "vcb", "top")],
-    [(N, 10, 1, 2, "GND", "xs", "EAOL", "top")],
-    [(N, 0.5, 4, 1, "GND", "tail", "EAOL", "top")],
-    [(N, 0.5, 4, 1, "GND", "vpc", "EAOL", "top")],
-    pair((N, 1, 1, 1, "tail", "foldl", "XD", "top"),
-         (N, 1, 1, 1, "tail", "foldr", "VOUT", "bottom"), "ABBA"),
-    pair((N, 0.5, 2, 1, "GND", "mirs", "mirl", "top"),
-         (N, 0.5, 2, 1, "GND", "outs", "mirl", "top"), "ABBA"),
-    pair((N, 5, 1, 1, "mirs", "mirl", "mirl", "top"),
-         (N, 5, 1, 1, "outs", "VX", "mirl", "top"), "ABBA"),
-], ["EAOL", "vcb", "cbm", "vpc", "foldl", "foldr", "XD", "mirl", "VX"], below_b, "GND", False)
+    [(N, 4, 1, 1, "GND", "cbm", "cbm", "top")],                  # xcb2
+    [(N, 4, 1, 1, "cbm", "vcb", "vcb", "top")],                  # xcb1
+    [(N, 10, 0.5, 2, "xs", "XD", "vcb", "top")],                 # xnc
+    [(N, 1, 0.5, 1, "xf", "XD", "vcb", "top")],                  # xncf
+    [(N, 2.5, 1, 1, "GND", "xsh", "EAOL", "top"),                # xnsh1
+     (N, 2.5, 1, 1, "GND", "xs", "EAOL", "top"),                 # xns
+     (N, 2.5, 1, 1, "GND", "xsh", "EAOL", "top"),                # xnsh2
+     (N, 2.5, 1, 1, "GND", "xsh", "EAOL", "top")],               # xnsh3
+    [(N, 10, 0.45, 2, "xsh", "xs", "RH", "top")],                # xnss
+    [(N, 0.5, 4, 1, "GND", "tail", "EAOL", "top")],              # xnt
+    [(N, 0.5, 4, 1, "GND", "vpc", "EAOL", "top")],               # xnr
+    dummied(pair((N, 1, 1, 1, "tail", "foldl", "XD", "top"),
+                 (N, 1, 1, 1, "tail", "foldr", "VOUT", "bottom"), "ABBA"), "GND"),
+    dummied(pair((N, 2, 8, 1, "GND", "mirs", "mirl", "top"),
+                 (N, 2, 8, 1, "GND", "outs", "mirl", "top"), "ABBA"), "GND"),
+    dummied(pair((N, 5, 1, 1, "mirs", "mirl", "mirl", "top"),
+                 (N, 5, 1, 1, "outs", "VX", "mirl", "top"), "ABBA"), "GND"),
+], ["EAOL", "vcb", "cbm", "vpc", "foldl", "foldr", "XD", "mirl", "VX", "RH"], below_b, "GND", False)
 
 # EAOL LOW-PASS
 # MIM.g allows 5625 um2 for one MIM, so the 20 pF is four plates under one top plate.
@@ -231,25 +270,27 @@ for net, (x0, y0, x1, y1), drop in zip(("EAO", "EAOL"), (ends[0], ends[-1]), (2.
     spine_ys[net].append(low_y)
 
 # COMPENSATION
-# The 40 fF cap sits past the end of row B, on the XD and foldr tracks.
+# The 116 fF cap sits past the end of row B, on the XD and foldr tracks.
+CC_SIDE = 8.8
 cc_x = row_b[0] + 3.0
 foldr_y, _, foldr_end = tracks[("b", "foldr")]
 xd_y, _, xd_end = tracks[("b", "XD")]
 cc_y = foldr_y - 2.0
-place("cmim", cc_x, cc_y, w="5.1u", l="5.1u")
+xd_x = cc_x + CC_SIDE + 2.9
+place("cmim", cc_x, cc_y, w=f"{CC_SIDE}u", l=f"{CC_SIDE}u")
 rect("Metal2", foldr_end, foldr_y - 0.11, cc_x - 0.3, foldr_y + 0.11)
 via(cc_x - 0.3, foldr_y, "Metal2", "Metal5")
-rect("Metal2", xd_end, xd_y - 0.11, cc_x + 8.0, xd_y + 0.11)
-via(cc_x + 8.0, xd_y, "Metal2", "Metal5")
-square("Metal5", cc_x + 8.0, xd_y, 0.5)
-square("TopVia1", cc_x + 8.0, xd_y, 0.21)
-rect("TopMetal1", cc_x + 4.5, xd_y - 1.1, cc_x + 9.0, xd_y + 1.1)
+rect("Metal2", xd_end, xd_y - 0.11, xd_x, xd_y + 0.11)
+via(xd_x, xd_y, "Metal2", "Metal5")
+square("Metal5", xd_x, xd_y, 0.5)
+square("TopVia1", xd_x, xd_y, 0.21)
+rect("TopMetal1", cc_x + CC_SIDE - 0.6, xd_y - 1.1, xd_x + 1.0, xd_y + 1.1)
 
 # SPINES AND PORTS
 for net, ys in spine_ys.items():
     x = spine_x[net]
     rect("Metal3", x - 0.11, min(ys), x + 0.11, max(ys))
-for net in ["VINF", "GND", "VOUT", "EAO", "VX", "XD", "IBN", "IBP"]:
+for net in ["VINF", "GND", "VOUT", "EAO", "VX", "XD", "IBN", "IBP", "RH", "RHB"]:
     x = spine_x[net]
     y = max(spine_ys[net])
     square("Metal3.pin", x, y, 0.155)
