@@ -63,8 +63,9 @@ xpbs GATE RHB pb VIN sg13_hv_pmos w=4u l=0.45u           ; range switch
 * loop, the pass gate. The capacitor hands that current to the gate directly, as the plain diode
 * did. It also puts a right-half-plane zero in the loop, so the loop gain times this capacitor must
 * stay below the gate's capacitance at the lightest load (about 6 pF). With 10 pF and a loop gain
-* of 4 the gate ran away at 10 uA and at 100 uA.
-xcdg G GATE cap_cmim w=45u l=45u                         ; 3 pF, 10 MHz rejection
+* of 4 the gate ran away at 10 uA and at 100 uA, and 3 pF left the main loop at -13 degrees at
+* 10 uA at slow_hot.
+xcdg G GATE cap_cmim w=32u l=32u                         ; 1.5 pF, 10 MHz rejection
 
 * MDL SINK
 * MDL's current is sunk here rather than by MN1, so Ix still copies MD's current. The sink is set
