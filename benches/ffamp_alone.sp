@@ -10,7 +10,7 @@ iibp vin ibp {ibias}
 
 * IX SETTING
 * EAO sits on one MN1 finger. Each sink unit is half of it, so the sink carries twice ieao in the
-* high range (four units) and half of ieao in the low range (one unit). The replica returns 22 nA
+* high range (four units) and one and a half times ieao in the low range (three units). The replica returns 22 nA
 * per unit that the bench's MN1 does not carry, so ieao stands for MN1's finger current with its
 * share of the driver's pull-up. The 0.1 uA floor adds to both.
 ieao vin eao 12.45u
@@ -41,8 +41,8 @@ optran 1 1 1 0 0 0
 save xd vxamp vprobe#branch vvout#branch
 set pm_least = 180
 
-* Ix of about 25, 0.12, 0.72 and 0.1 uA at typical: 20 mA and 100 uA in the high range, 2 mA and
-* 10 uA in the low range, where 10 uA leaves only the floor.
+* Drives for 20 mA and 100 uA in the high range, 2 mA and 10 uA in the low range, where 10 uA
+* leaves only the floor.
 set tags = ( high_20m high_100u low_2m low_10u )
 set drives = ( 12.45u 50n 1.2u 1p )
 set ranges = ( 1 1 0 0 )

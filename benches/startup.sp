@@ -11,9 +11,11 @@ vrange rangesrc 0 1.2
 xboard supply vin vout refsrc rangesrc bodvane_board
 rload vout 0 1.2k
 
+* The step is held to 50 ns, because the fast_hot run at 10 uA stopped on a timestep too small
+* at 9 us with 100 ns.
 * The load is a resistor drawing the named current at 1.2 V, because a current sink would drive
 * VOUT negative before VIN rises. Settling is the last time VOUT is outside 1.2 V +-1.5%, from
-* the start of the ramp. Overshoot is the peak above the final value.
+* the start of the ramp. Overshoot is the peak above 1.2 V.
 .control
 set num_threads=1
 save vout
@@ -27,12 +29,10 @@ foreach index 1 2 3
   if $index eq 3
     alter vrange dc = 0
   end
-  tran 20n 400u 0 100n
-  let length_out = length(v(vout))
-  let final = v(vout)[length_out - 1]
+  tran 10n 400u 0 50n
   let outside = abs(v(vout) - 1.2) gt 0.018
   let settle = 1e6*vecmax(time*outside)
-  let overshoot = 100*(vecmax(v(vout)) - final)/1.2
+  let overshoot = 100*(vecmax(v(vout)) - 1.2)/1.2
   echo "settle_us_$tag = $&settle"
   echo "overshoot_pct_$tag = $&overshoot"
   if settle gt $worst_settle

@@ -55,8 +55,10 @@ xmdl G G VIN VIN sg13_hv_pmos w=14u l=0.4u ng=2          ; 4 uA, sets the pole a
 xma e G VIN VIN sg13_hv_pmos w=28u l=0.4u ng=4           ; 8 uA, twice MDL
 xmel e e GND GND sg13_hv_nmos w=16u l=1u ng=4            ; 8 uA, long to follow MO
 xmo GATE e GND GND sg13_hv_nmos w=24u l=1u ng=6          ; 12 uA, 1.5 times MEL
-xpa GATE IBN VIN VIN sg13_hv_pmos w=12u l=2u             ; 3 uA, low range
-xpb pb IBN VIN VIN sg13_hv_pmos w=36u l=2u               ; 9 uA more, high range
+* MO's source keeps half its current in the low range. With a quarter the pass gate slewed too
+* slowly behind a 10 us VIN ramp, and VOUT reached 1.44 V at 10 uA at fast_cold.
+xpa GATE IBN VIN VIN sg13_hv_pmos w=24u l=2u ng=2        ; 6 uA, low range
+xpb pb IBN VIN VIN sg13_hv_pmos w=24u l=2u ng=2          ; 6 uA more, high range
 xpbs GATE RHB pb VIN sg13_hv_pmos w=4u l=0.45u           ; range switch
 
 * Above the loop's bandwidth the feedforward amplifier's phase error reaches G and, through the

@@ -16,10 +16,10 @@ xcf EAOL GND cap_cmim w=115u l=115u                          ; 20 pF
 xcbs vcb IBN VINF VINF sg13_hv_pmos w=5u l=1u ng=1           ; quarter of the IBN diode
 xcb1 vcb vcb cbm GND sg13_hv_nmos w=4u l=1u ng=1             ; upper diode
 xcb2 cbm cbm GND GND sg13_hv_nmos w=4u l=1u ng=1             ; lower diode, vcb near 1 V
-xns xs EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1            ; half an MN1 finger, 1/12 in the low range
-xnsh1 xsh EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1         ; three more in the high range, 1/3, best at slow_hot
-xnsh2 xsh EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1
-xnsh3 xsh EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1
+xns1 xs EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1           ; half an MN1 finger a unit, three in the low range (1/4)
+xns2 xs EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1
+xns3 xs EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1
+xnsh xsh EAOL GND GND sg13_hv_nmos w=2.5u l=1u ng=1          ; one more in the high range (1/3), best at slow_hot
 xnss xs RH xsh GND sg13_hv_nmos w=10u l=0.45u ng=2           ; range switch, wide so that ripple on RH barely moves it
 xnc XD vcb xs GND sg13_hv_nmos w=10u l=0.5u ng=2             ; low Vgs keeps xs up at full load
 
@@ -27,10 +27,10 @@ xnc XD vcb xs GND sg13_hv_nmos w=10u l=0.5u ng=2             ; low Vgs keeps xs 
 * MN1 also sinks the driver's standing 0.25 uA pull-up on G, which would set Ix at light load. One
 * 22 nA source per sink unit returns that share into xs. The floor has its own cascode, so a
 * replica that outruns the sink when MN1 turns off after a release cuts only the copied part.
-xpr xs IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1         ; 1/48 of IBN, one sink unit's pull-up share
-xprh1 prh IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1      ; one for each high-range unit
-xprh2 prh IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1
-xprh3 prh IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1
+xpr1 xs IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1        ; 1/48 of IBN, one sink unit's pull-up share
+xpr2 xs IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1
+xpr3 xs IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1
+xprh prh IBN VINF VINF sg13_hv_pmos w=0.5u l=2.4u ng=1       ; the high-range unit's share
 xprs xs RHB prh VINF sg13_hv_pmos w=1u l=0.45u ng=1          ; range switch
 xnf xf IBP GND GND sg13_hv_nmos w=1u l=4u ng=1               ; one IBP unit, 0.1 uA floor
 xncf XD vcb xf GND sg13_hv_nmos w=1u l=0.5u ng=1             ; floor cascode

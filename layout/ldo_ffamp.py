@@ -206,10 +206,10 @@ row_c = build_row("c", y_row_c, [
                  (P, 1, 4, 1, "VINF", "foldr", "vpc", "top"), "ABBABAABBA"), "VINF"),
     dummied(pair((P, 2.5, 0.4, 1, "foldl", "mirl", "vpc", "top"),
                  (P, 2.5, 0.4, 1, "foldr", "VX", "vpc", "top"), "ABBAABBA"), "VINF"),
-    [(P, 0.5, 2.4, 1, "VINF", "xs", "IBN", "top"),               # xpr
-     (P, 0.5, 2.4, 1, "VINF", "prh", "IBN", "top"),              # xprh1
-     (P, 0.5, 2.4, 1, "VINF", "prh", "IBN", "top"),              # xprh2
-     (P, 0.5, 2.4, 1, "VINF", "prh", "IBN", "top")],             # xprh3
+    [(P, 0.5, 2.4, 1, "VINF", "xs", "IBN", "top"),               # xpr1
+     (P, 0.5, 2.4, 1, "VINF", "xs", "IBN", "top"),               # xpr2
+     (P, 0.5, 2.4, 1, "VINF", "xs", "IBN", "top"),               # xpr3
+     (P, 0.5, 2.4, 1, "VINF", "prh", "IBN", "top")],             # xprh
     [(P, 1, 0.45, 1, "prh", "xs", "RHB", "top")],                # xprs
 ], ["IBN", "vcb", "vpc", "pbk", "mirl", "VX", "xs", "prh", "RHB"], ["foldl", "foldr"], "VINF", True)
 
@@ -221,10 +221,10 @@ row_b = build_row("b", y_row_b, [
     [(N, 4, 1, 1, "cbm", "vcb", "vcb", "top")],                  # xcb1
     [(N, 10, 0.5, 2, "xs", "XD", "vcb", "top")],                 # xnc
     [(N, 1, 0.5, 1, "xf", "XD", "vcb", "top")],                  # xncf
-    [(N, 2.5, 1, 1, "GND", "xsh", "EAOL", "top"),                # xnsh1
-     (N, 2.5, 1, 1, "GND", "xs", "EAOL", "top"),                 # xns
-     (N, 2.5, 1, 1, "GND", "xsh", "EAOL", "top"),                # xnsh2
-     (N, 2.5, 1, 1, "GND", "xsh", "EAOL", "top")],               # xnsh3
+    [(N, 2.5, 1, 1, "GND", "xs", "EAOL", "top"),                 # xns1
+     (N, 2.5, 1, 1, "GND", "xs", "EAOL", "top"),                 # xns2
+     (N, 2.5, 1, 1, "GND", "xsh", "EAOL", "top"),                # xnsh
+     (N, 2.5, 1, 1, "GND", "xs", "EAOL", "top")],                # xns3
     [(N, 10, 0.45, 2, "xsh", "xs", "RH", "top")],                # xnss
     [(N, 0.5, 4, 1, "GND", "tail", "EAOL", "top")],              # xnt
     [(N, 0.5, 4, 1, "GND", "vpc", "EAOL", "top")],               # xnr
