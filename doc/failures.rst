@@ -83,7 +83,7 @@ least value sits between 0.7 and 0.9 MHz, where the feedforward path adds about 
    rejection_high_band rose to 50.6 dB at typical and 49.4 dB at slow_hot (psrr_high, signoff
    sim, schematic pass array).
 
-The regulated diode of the plan has not been tried yet.
+The regulated diode of the plan came later, with the wire estimates between blocks (below).
 
 Output accuracy
 ---------------
@@ -238,3 +238,91 @@ Behavioural model
   catches it. The design is insensitive to m at these loads because the gate node's own
   capacitance carries most of the supply signal at 1 MHz. The planted fault is the VXL capacitor
   returned to GND, which drops rejection at 1 MHz to 28 to 31 dB in both.
+
+Wire estimates between blocks
+-----------------------------
+
+The nets between blocks (XD, VX, G, EAO, FB, the range and bias lines) had lost their wire
+estimates when the pass array and the feedforward amplifier were drawn. With them back in
+bodvane_core the feedforward loop fell to 40.5 degrees at typical and 36.9 at fast_hot, and to
+30.1 degrees with the XD estimate doubled, and rejection_high_band fell from 51.5 to 49.0 dB at
+slow_hot (signoff sim of ffamp_loop and psrr_high, drawn blocks extracted, commit 1a0717d).
+
+- The compensation capacitor went from 40 to 116 fF. With the other changes of this round the
+  feedforward loop holds 56.3 degrees at fast_hot and 47.1 with the XD estimate doubled (signoff
+  sim of ffamp_loop at five corners, commit a828301).
+- Zeroing the estimates one at a time in a probe of psrr_high at slow_hot showed VX (about 1 dB)
+  and the error amplifier's IBN line (about 1 dB) as the costly ones. The IBN line is a PMOS gate
+  line referred to VIN, so its capacitance to ground held the gates still while VIN moved. A 1 pF
+  capacitor from IBN to VIN inside the amplifier brought rejection_high_band at slow_hot from 49.0
+  to 49.6 dB (signoff sim of psrr_high, commit 7c9bf4b work tree).
+
+Rejection margin with the wiring between blocks
+-----------------------------------------------
+
+The own row rejection_high_band_margin asks for 53 dB least in band at every corner at 1.45 V.
+Attempts, each judged with psrr_high at 1.45 V:
+
+1. A regulated diode for MD. MD's drain is the summing node G, and a two-mirror loop (MDL, MA,
+   MEL, MO) with a gain of about 3 drives the pass gate. The least rejection in band at slow_hot
+   rose from 49.3 to 51.5 dB and at typical from 51.3 to 54.6 dB, and 10 MHz rejection fell to
+   42.5 and 40.6 dB (drawn blocks extracted, feedforward amplifier of commit 1a0717d). The gate
+   carries about 11 pF at 20 mA, not the 30 pF of the plan, so the plain gate pole already sits
+   near 5 MHz and the regulated diode gains less than its loop gain. Kept, with the changes
+   below.
+2. The compensation's feedthrough against the capacitive terms. Cc of 40, 116, 216 and 1014 fF
+   gave 49.68, 49.62, 49.53 and 49.03 dB at typical (probe runs of psrr_high, schematic), so the
+   feedthrough does not offset the capacitive terms in this amplifier. Not kept.
+3. The error amplifier's IBN bypass (above), 0.6 dB at slow_hot. Kept.
+
+With all three and the final feedforward amplifier the row reads 51.0 dB at slow_hot and 52.5 dB
+at slow_cold, and 53.7 to 56.3 dB at the other corners (signoff sim of psrr_high at five
+corners, commit a828301). The high range's Ix sink was set by a sweep at typical (half-finger
+units of MN1: 3 units 49.74 dB, 4 units 49.39 dB) and at slow_hot (3 units 47.52 dB, 4 units
+47.97 dB), and 4 units are kept for the worst corner. Raising MP's Aint, the plan's remaining
+lever, needs the pass array redrawn and is not tried yet. The row stays in signoff/pending.
+
+Regulated diode at light load
+-----------------------------
+
+- With 3 pF from G to the pass gate (for 10 MHz rejection) the main loop had -13 degrees at
+  10 uA at slow_hot, with a second 0 dB crossing at high frequency. With 1.5 pF it has 83.7
+  degrees and 30 dB of high-frequency gain margin there, and 10 MHz rejection reads 41.6 dB least
+  (fast_cold), against 42.6 dB with 3 pF (signoff sim of loop and psrr_high at five corners,
+  commit a828301).
+- With MO's source at 3 uA in the low range the pass gate slewed too slowly behind the 10 us VIN
+  ramp. At 10 uA at fast_cold VOUT reached 1.44 V and then fell at the load's 16 mV/ms, and the
+  startup bench reported only 0.52% of overshoot because it measured against the final VOUT.
+  With 6 uA in the low range every corner settles within 150 us, and the startup bench now takes
+  its overshoot against 1.2 V (signoff sim of startup at five corners). 12 uA also worked but
+  raised quiescent_low to 52.6 uA.
+- The fast_hot start-up run at 10 uA then stopped on a timestep too small at 9 us. The startup
+  bench holds its step to 50 ns, and the run completes.
+
+Release and the bound on the injection
+--------------------------------------
+
+Sample 7 of release_peak did not peak at 13.2%: VOUT was still rising when the 2 ms run ended and
+reached VIN at 2.04 ms. The feedforward amplifier's NMOS mirror (1 by 2 um bottom devices) lost
+its ratio at the Ix floor, the first stage ran out of its tail, VX collapsed, and the injection
+mirror sank 249 uA from G against the 0.25 uA pull-up.
+
+The mirror's bottom devices are now 2 by 8 um fingers (the same W/L, four times the area), and
+the release bench runs 6 ms and fails when VOUT moves by more than 0.5 mV over its last
+millisecond. All 40 samples at slow_cold and 1.65 V stay within -0.63% and +0.81% of 1.2 V
+(signoff sim of release, 40 samples, commit b51c36b work tree), and the release at the five
+corners without mismatch peaks at 0.52% at most (fast_hot, commit a828301 work tree).
+
+The bound that keeps a railed VX from sinking more from G than the error amplifier can oppose is
+not built. Attempts, each on the driver alone:
+
+1. A tracking limit in series with MI's branch, a follower with its gate from a replica of MJ on
+   VXL. The replica needs about 1.5 V at slow_cold and 1.45 V, so the limit clipped normal
+   operation (MI at 0.37 uA, VOUT at 1.175 V). Not kept.
+2. A diode into G. MJ and the mirror's output cascodes meet at a node of their own, and only
+   their difference reaches G through a wide PMOS diode (120 unit fingers). With VX forced to
+   -0.12 V after the release VOUT stays within 0.93% of 1.2 V, where the plain driver let it
+   climb to VIN. With the plain MD diode the in-band rejection held (49.27 against 49.31 dB at
+   slow_hot). With the regulated diode G sits near 0.70 V, MJ keeps only about 0.25 V of drain,
+   and rejection_high_band fell from 51.2 to 47.6 dB at slow_hot and from 52.6 to 48.5 dB at
+   slow_cold (48.9 and 49.4 dB with the diode's well on its own source). Not kept.

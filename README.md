@@ -8,20 +8,29 @@ adaptive feedforward path: a replica slice of the pass device, held at the outpu
 feedforward amplifier, makes a gate signal of vin(1 + 1/Aint) at every load, and an injection pair
 adds it to the pass device's gate.
 
+MD's diode connection is regulated: MN1 and the injection pair sum their currents at MD's drain,
+and a two-mirror loop with a gain of about 3 drives the pass gate from there, which lowers the
+gate's impedance and raises its pole. RANGE switches the error amplifier's bias, the regulated
+diode's bias and the Ix sink's ratio (four half-finger units of MN1 in the high range, three in
+the low range), and Ix leaves out a replica of the standing pull-up on G.
+
 At power-up the reference reaches the error amplifier through a 25 us soft start, so VOUT rises
-to 1.2 V from below with no inrush overshoot. A standing 0.25 uA pull-up on the pass device's gate
-keeps MN1 conducting at the lightest load, so the error amplifier keeps control of the gate when
-the injection pair's low-pass lags after a power-up or a load release.
+to 1.2 V from below with no inrush overshoot. A standing 0.25 uA pull-up on MD's drain keeps MN1
+conducting at the lightest load, so the error amplifier keeps control of the gate when the
+injection pair's low-pass lags after a power-up or a load release.
 
 ```
  VIN ──┬──────────────┬────────────────────────────┐
        │ MD (4 units) │ MP (1600 units)            │ VINF (tied to VIN)
-       ├──── G ───────┤                            ├── MR replica (2 units) ── XD ── Ix sink (EAOL)
-       │  ▲ MJ (VXL)  └── VOUT ── 1 nH ── 1 uF     │        ▲ VX                 ▲
-       │  ▼ m x MI (VX)        │                   └── FF amplifier (XD against VOUT) ──┘
-       │  ▼ MN1 (EAO)          └── rppd divider ── FB
+       │  gate ── pass gate ┤                      ├── MR replica (2 units) ── XD ── Ix sink (EAOL)
+       │   ▲ regulated diode└── VOUT ── 1 nH ── 1 uF      ▲ VX                 ▲
+       ├── G (MD drain)        │                   └── FF amplifier (XD against VOUT) ──┘
+       │  ▲ MJ (VXL)           └── rppd divider ── FB
+       │  ▼ m x MI (VX)
+       │  ▼ MN1 (EAO)
   VREF ─── error amplifier (VREF against FB) ── EAO ── RC ── EAOL
- IBIAS, RANGE ── bias distributor ── 1 uA sinks and sources, RH and RHB to every block
+ IBIAS, RANGE ── bias distributor ── 1 uA sinks and sources, RH and RHB to the error amplifier,
+                                       the driver's regulated diode and the Ix sink
 ```
 
 | Pin | Direction | Level | Function |
@@ -50,13 +59,13 @@ never committed. Each block has its own configuration of kind analog (signoff/ld
 signoff/ldo_ffamp.toml) with DRC, LVS, extraction and its locked row. In the regulator's
 configuration both are simulated extracted. The feedforward amplifier takes Magic's netlist as
 it is. The pass array's netlist holds each of its 1640 fingers as a device, which made each run
-about 30 times slower, so scripts/merge_fingers.py merges its parallel fingers into one
+about 11 times slower, so scripts/merge_fingers.py merges its parallel fingers into one
 multi-finger device each, with every wiring capacitor kept, and the regulator simulates that.
 
 | Block | Size | Matching |
 |---|---|---|
 | ldo_pass | 134 x 112 um (14979 um2) | ten rows of 160 MP fingers, MR's two fingers in the middle slot of row 6 between dummies, dummies in every other row's slot |
-| ldo_ffamp | 155 x 180 um (28080 um2) | input pair and mirrors common-centroid (ABBA), fold pair interleaved, 20 pF as four MIM plates under one top plate |
+| ldo_ffamp | 171.8 x 172.5 um (29629 um2) | input pair and mirrors common-centroid (ABBA), fold pair ABBABAABBA, a dummy finger at each end of every matched group, 20 pF as four MIM plates under one top plate |
 
 ![Pass array](doc/ldo_pass_layout.png) ![Feedforward amplifier](doc/ldo_ffamp_layout.png)
 
