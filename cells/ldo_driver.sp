@@ -28,7 +28,7 @@ xpull G IBN VIN VIN sg13_hv_pmos w=1u l=2u               ; 0.25 uA, above the mi
 * INJECTION
 xmi mid VX VINF VIN sg13_hv_pmos w=7u l=0.4u ng=1        ; 1 unit, m = 4
 xmic na vcp mid VIN sg13_hv_pmos w=14u l=0.4u ng=2       ; holds MI drain about 0.5 V below VINF
-xmj G VXL VINF VIN sg13_hv_pmos w=35u l=0.4u ng=5        ; 5 units, 25% over m x MI
+xmj nj VXL VINF VIN sg13_hv_pmos w=35u l=0.4u ng=5       ; 5 units, 25% over m x MI
 
 * INJECTION MIRROR
 xnic na vcn nb GND sg13_hv_nmos w=20u l=0.45u ng=2       ; input cascode, matches the output drains
@@ -37,15 +37,36 @@ xno1 s1 na GND GND sg13_hv_nmos w=16u l=1u ng=2
 xno2 s2 na GND GND sg13_hv_nmos w=16u l=1u ng=2
 xno3 s3 na GND GND sg13_hv_nmos w=16u l=1u ng=2
 xno4 s4 na GND GND sg13_hv_nmos w=16u l=1u ng=2
-xnc1 G vcn s1 GND sg13_hv_nmos w=20u l=0.45u ng=2        ; output cascode
-xnc2 G vcn s2 GND sg13_hv_nmos w=20u l=0.45u ng=2
-xnc3 G vcn s3 GND sg13_hv_nmos w=20u l=0.45u ng=2
-xnc4 G vcn s4 GND sg13_hv_nmos w=20u l=0.45u ng=2
+xnc1 nj vcn s1 GND sg13_hv_nmos w=20u l=0.45u ng=2        ; output cascode
+xnc2 nj vcn s2 GND sg13_hv_nmos w=20u l=0.45u ng=2
+xnc3 nj vcn s3 GND sg13_hv_nmos w=20u l=0.45u ng=2
+xnc4 nj vcn s4 GND sg13_hv_nmos w=20u l=0.45u ng=2
+
+* INJECTION BOUND
+* MJ and the mirror meet at nj, and only their difference reaches G through xrc. Its gate sits a
+* replica's source-gate voltage below G, so from G back into nj it carries at most about 0.1 uA,
+* even with VX railed low. Forward it carries the 17 uA excess at 20 mA with nj about 0.15 V
+* above G, which leaves MJ 0.6 V of drain at slow_cold and 1.45 V.
+* The wells of xrc and xrr sit on G. On VIN the body effect at slow_cold pushed vrect to ground,
+* and on nj the drain junction would conduct from G once nj falls.
+xrc G vrect nj G sg13_hv_pmos w=140u l=0.4u ng=20      ; 20 units, 0.1 uA from G at most
+xrr vrect vrect G G sg13_hv_pmos w=35u l=0.4u ng=5     ; 5 units at 25 nA, a quarter of xrc
+xrs vrect rn GND GND sg13_hv_nmos w=1u l=2u              ; 25 nA, saturated with vrect near 0.17 V
+xrd rn rn GND GND sg13_hv_nmos w=10u l=2u                ; weak inversion, low Vds for xrs
+xrp rn IBN VIN VIN sg13_hv_pmos w=1u l=2u                ; 0.25 uA
+xrk vrect G cap_cmim w=18u l=18u                         ; 0.5 pF, vrect follows G at AC
 
 * VXL LOW-PASS
 * A passive RC with its corner near 1 kHz. MJ's gate follows VINF above it.
 xrxl VX VXL GND rhigh w=0.5u l=5900u                     ; about 16 MOhm
 xcxl VXL VINF cap_cmim w=82u l=82u                       ; 10 pF
+
+* VXL FLOOR
+* With VX railed low and VXL following it, MJ sourced about 1 mA into G through xrc, more than MN1
+* can sink, and VOUT sagged 2.4%. xcl holds VXL within an NMOS threshold of the pass gate, so MJ
+* stays near the mirror's current. In normal operation VXL sits less than 0.1 V below the gate and
+* xcl leaks under a picoampere into the 16 MOhm.
+xcl VINF GATE VXL GND sg13_hv_nmos w=0.5u l=4u           ; long for low leakage, tens of nA at the floor
 
 * REGULATED DIODE
 * MA and MO close a loop around MD that holds G still, so MD carries exactly the current summed at
@@ -71,7 +92,7 @@ xcdg G GATE cap_cmim w=45u l=45u                         ; 3 pF, 10 MHz rejectio
 * a little below MDL's current, which moves with GATE through MO's drain, because any excess of the
 * sink is drawn from G by MD and holds the pass device on after a release. MN1 takes the remainder
 * (0.1 uA at 10 uA, up to 1.2 uA at 20 mA).
-xsa sa IBP GND GND sg13_hv_nmos w=0.8u l=2u              ; 0.8 uA, low range
+xsa sa IBP GND GND sg13_hv_nmos w=0.775u l=2u            ; 0.8 uA less xrr's 25 nA, low range
 xsb sb IBP GND GND sg13_hv_nmos w=3u l=2u                ; about 2.4 uA more, high range
 xsbs sa RH sb GND sg13_hv_nmos w=2u l=0.45u              ; range switch
 xsc G vcn sa GND sg13_hv_nmos w=4u l=0.45u               ; cascode, G carries the ripple
