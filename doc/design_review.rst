@@ -283,9 +283,13 @@ project. The changed plan was then read once more (V1 to V5).
      - RANGE switched only the error amplifier, while the specification asks it to scale the
        feedforward gain too.
      - serious
-     - RANGE switches the Ix sink's ratio, so the replica's current density is set in each
-       range where that range rejects best. The injection ratio stays m = 4 (V1). The README's
-       block diagram says which blocks take RH and RHB.
+     - RANGE switches the Ix sink's ratio: four half-finger units of MN1 in the high range, set
+       at slow_hot where the high range rejects least, and three in the low range. At 1 mA the
+       low range rejected within 0.1 dB of its best from three to four units (60.4 and 60.5 dB at
+       typical, probe sweep of psrr_low on the schematic) and fell off beyond, so the fewer units
+       are kept, which leave the replica less dense at the light end where the 0.1 uA floor adds
+       to Ix. The switch therefore gains little at 1 mA, which psrr_low prints. The injection
+       ratio stays m = 4 (V1). The README's block diagram says which blocks take RH and RHB.
      - psrr_low and its crossed regulator, whose feedforward amplifier keeps the high range's
        setting (range_gain_band_db, range_gain_1m_db), every corner.
    * - R23
@@ -298,10 +302,12 @@ project. The changed plan was then read once more (V1 to V5).
        run. The feedforward amplifier's NMOS mirror lost its ratio at the Ix floor, VX
        collapsed and the injection mirror sank 249 uA from G against a 0.25 uA pull-up.
      - blocking
-     - The mirror is sized for current matching at the Ix floor, and the injection is bounded
-       so that no state of the feedforward amplifier can sink more from G than the error
-       amplifier can oppose. The release bench runs 6 ms, fails when VOUT moves by more than
-       0.5 mV over its last millisecond, and prints Ix at its end.
+     - The mirror's bottom devices are 2 by 8 um fingers for current matching at the Ix floor.
+       MJ and the injection mirror meet at a node of their own, and only their difference
+       reaches G, through a common-gate rectifier that carries at most about 0.1 uA back from G,
+       and a follower holds VXL within a threshold of the pass gate. With VX forced low after a
+       release VOUT stays within 0.6% of 1.2 V. The release bench runs 6 ms, fails when VOUT
+       moves by more than 0.5 mV over its last millisecond, and prints Ix at its end.
      - release_peak (40 samples, slow_cold, 1.65 V) and the own row release_peak_corners
        (every corner, 1.65 V).
    * - R25
@@ -375,7 +381,8 @@ Review of the changed plan
      - A fixed branch limit on the injection mirror never acts at release, because it must pass
        about 90 uA at full load while the error amplifier opposes only the 0.25 uA pull-up.
      - serious
-     - The bound on the injection is not a fixed limit (see R24).
+     - The bound on the injection is a rectifier into G with a floor on VXL, not a fixed limit
+       (see R24). The tracking limit had no headroom at slow_cold and 1.45 V.
      - release_peak, release_peak_corners, loop at 10 uA.
    * - V4
      - With a range-set replica density the low range's quiescent current rises, and a lower

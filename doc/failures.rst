@@ -313,8 +313,8 @@ millisecond. All 40 samples at slow_cold and 1.65 V stay within -0.63% and +0.81
 (signoff sim of release, 40 samples, commit b51c36b work tree), and the release at the five
 corners without mismatch peaks at 0.52% at most (fast_hot, commit a828301 work tree).
 
-The bound that keeps a railed VX from sinking more from G than the error amplifier can oppose is
-not built. Attempts, each on the driver alone:
+The bound keeps a railed VX from sinking more from G than the error amplifier can oppose.
+Attempts, each on the driver alone:
 
 1. A tracking limit in series with MI's branch, a follower with its gate from a replica of MJ on
    VXL. The replica needs about 1.5 V at slow_cold and 1.45 V, so the limit clipped normal
@@ -326,3 +326,12 @@ not built. Attempts, each on the driver alone:
    slow_hot). With the regulated diode G sits near 0.70 V, MJ keeps only about 0.25 V of drain,
    and rejection_high_band fell from 51.2 to 47.6 dB at slow_hot and from 52.6 to 48.5 dB at
    slow_cold (48.9 and 49.4 dB with the diode's well on its own source). Not kept.
+3. A common-gate rectifier into G. MJ and the mirror still meet at nj, and xrc (20 units) passes
+   their difference into G with its gate a replica's source-gate voltage below G, so it carries
+   at most about 0.1 uA back from G and leaves MJ 0.6 V of drain at slow_cold and 1.45 V. Alone it
+   stopped the runaway, but VXL followed the railed VX, MJ sourced about 1 mA into G and VOUT sagged
+   2.4%. An NMOS follower from the pass gate now holds VXL within a threshold of it. With VX forced
+   to -0.12 V after the release VOUT stays within -0.59% and +0.17% of 1.2 V at slow_cold and
+   1.65 V (probe runs of the release deck), the in-band rejection costs 0.23 dB at slow_hot and
+   0.10 dB at slow_cold (signoff sim of psrr_high at 1.45 V), and the first 8 release samples at
+   slow_cold stay within 0.38%. Kept.
