@@ -23,14 +23,25 @@ set lf_cross = 0
 set gm_lf_least = 1e6
 set lf_distance_least = 180
 
+set pm_derated = 180
+
+* The last ten runs repeat the loads with 0.7 uF, what a 1 uF ceramic part can keep at 1.2 V and
+* -20 C.
 set tags = ( high_100u high_500u high_2m high_8m high_20m low_10u low_50u low_200u low_800u low_2m )
 set loads = ( 100u 500u 2m 8m 20m 10u 50u 200u 800u 2m )
-foreach index 1 2 3 4 5 6 7 8 9 10
-  set tag = $tags[$index]
-  alter iload dc = $loads[$index]
-  if $index eq 6
-    alter vrange dc = 0
+set ranges = ( 1.2 1.2 1.2 1.2 1.2 0 0 0 0 0 )
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let point = $index - 10*($index gt 10)
+  set point = "$&point"
+  set tag = $tags[$point]
+  if $index gt 10
+    set tag = c07_$tag
   end
+  if $index eq 11
+    alter c.xboard.xoutput.cout 0.7u
+  end
+  alter iload dc = $loads[$point]
+  alter vrange dc = $ranges[$point]
   op
   if abs(v(vout)-1.2) gt 0.1
     echo "Error: VOUT outside regulation at the operating point"
@@ -100,19 +111,26 @@ foreach index 1 2 3 4 5 6 7 8 9 10
       set lf_distance_least = "$&distance"
     end
   end
-  if $index le 5
-    if pm lt $pm_high
-      set pm_high = "$&pm"
+  if $index gt 10
+    if pm lt $pm_derated
+      set pm_derated = "$&pm"
     end
   else
-    if pm lt $pm_low
-      set pm_low = "$&pm"
+    if $index le 5
+      if pm lt $pm_high
+        set pm_high = "$&pm"
+      end
+    else
+      if pm lt $pm_low
+        set pm_low = "$&pm"
+      end
     end
   end
 end
 
 echo "pm_high_deg = $pm_high"
 echo "pm_low_deg = $pm_low"
+echo "pm_derated_deg = $pm_derated"
 echo "lf_phase_crossings = $lf_cross"
 echo "lf_phase_distance_deg = $lf_distance_least"
 if $lf_cross eq 1
