@@ -71,64 +71,68 @@ multi-finger device each, with every wiring capacitor kept, and the regulator si
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit b2dda9b, 2026-12-23, on 8
-cores; the whole CI run took 972 s (the run of commit 51d2ff5 gave the same figures in 938 s). The pass array and the feedforward amplifier are simulated
-from their extracted layouts, the other blocks from their schematics (signoff prints "on the
-schematic" for every row, because not every block is drawn). Rejection rows run at 1.45 V at every
-corner. Rows marked pending are listed in signoff/pending with their reasons, and the attempts at
-missed rows are in doc/failures.rst. Four planted faults are caught in the same run: the Ix sink's
-gate drawn on EAO fails phase_margin_high, MJ's gate on VX fails rejection_high_band, the VXL
-capacitor returned to GND fails the model's model_rejection_1m, and the replica's source strap
-drawn onto VIN fails the pass array's LVS. The datasheet's table (doc/characteristics.rst) holds
-the same run with the least and largest value of every row.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 26c15b4, 2026-12-23, on 8
+cores; the whole CI run took 1011 s. The pass array and the feedforward amplifier are simulated
+from their extracted layouts, the other blocks from their schematics with wire estimates on the
+nets between blocks (signoff prints "on the schematic" for every row, because not every block is
+drawn). Rejection rows run at 1.45 V at every corner. Rows marked pending are listed in
+signoff/pending with their reasons, and the attempts at missed rows are in doc/failures.rst. Four
+planted faults are caught in the same run: the Ix sink's gates drawn on EAO fail
+phase_margin_high, MJ's gate on VX fails rejection_high_band, the VXL capacitor returned to GND
+fails the model's model_rejection_1m, and the replica's source strap drawn onto VIN fails the pass
+array's LVS. The datasheet's table (doc/characteristics.rst) holds the same run with the least and
+largest value of every row.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 53.5 dB | 51.5 dB, slow_hot | met |
-| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 48.3 dB | 47.8 dB, fast_hot | met |
-| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 59.9 dB | 58.0 dB, fast_hot | met |
-| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 51.0 dB | typical only | stretch, met |
-| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 52.0 dB, sample 40 | met |
-| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 1.21%, sample 29 | met |
-| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 0.78% | 1.11%, fast_hot | met |
-| load_step_undershoot, 2 to 20 mA | at most 30 mV | 8.1 mV | 11.3 mV, fast_hot | met |
-| quiescent_high, 20 mA | at most 300 uA | 173.9 uA | typical only | met |
-| quiescent_low, 2 mA | at most 60 uA | 35.1 uA | typical only | met |
-| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 57.9 dB | typical only | met |
-| ripple_regulation | at most 1.5% | 0.76% | 1.06%, slow_hot | met |
-| phase_margin_high | at least 45 deg | 55.6 deg | 48.7 deg, slow_cold | met |
-| phase_margin_low | at least 45 deg | 61.5 deg | 56.3 deg, slow_cold | met |
-| ffamp_phase_margin | at least 45 deg | 61.7 deg | 57.5 deg, fast_hot | met |
-| startup_settling | at most 200 us | 101 us | 147 us, slow_cold | met |
-| startup_overshoot | at most 5% | 0% | 0.05%, fast_hot | met |
-| model_agreement, model against transistors at 1 MHz, 20 mA | at most 3 dB | 0.57 dB | 0.57 dB, typical | met |
-| model_rejection_1m (own), model at 1 MHz, 20 mA | at least 50 dB | 57.3 dB | 52.7 dB, slow_hot | met |
-| release_peak (own), 20 to 0.1 mA, 40 seeds, slow_cold, 1.65 V | at most 2% | slow_cold only | 13.2%, sample 7 | pending |
-| regulation_mismatch_10u (own), 40 seeds, slow_cold | within 2% | slow_cold only | 0.68%, sample 19 | met |
-| settling_rejection_1m (own), 1 ms after power-up and a step | at least 50 dB | slow_cold only | 50.6 dB | met |
+| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 54.2 dB | 51.0 dB, slow_hot | met |
+| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 42.8 dB | 41.8 dB, fast_cold | met |
+| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 58.2 dB | 57.3 dB, slow_hot | met |
+| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 42.7 dB | typical only | stretch, missed |
+| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 51.6 dB, sample 27 | met |
+| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 1.34%, sample 10 | met |
+| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 0.77% | 1.07%, fast_hot | met |
+| load_step_undershoot, 2 to 20 mA | at most 30 mV | 7.8 mV | 11.2 mV, fast_hot | met |
+| quiescent_high, 20 mA | at most 300 uA | 200.0 uA | typical only | met |
+| quiescent_low, 2 mA | at most 60 uA | 45.8 uA | typical only | met |
+| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 60.3 dB | typical only | met |
+| ripple_regulation | at most 1.5% | 0.75% | 1.04%, slow_hot | met |
+| phase_margin_high | at least 45 deg | 55.7 deg | 48.3 deg, slow_cold | met |
+| phase_margin_low | at least 45 deg | 64.0 deg | 55.3 deg, slow_cold | met |
+| ffamp_phase_margin | at least 45 deg | 72.5 deg | 69.1 deg, fast_hot | met |
+| startup_settling | at most 200 us | 101 us | 148 us, slow_cold | met |
+| startup_overshoot, against 1.2 V | at most 5% | 0.25% | 0.60%, fast_hot | met |
+| model_agreement, model against transistors at 1 MHz, 20 mA | at most 3 dB | 0.66 dB | 0.80 dB, fast_cold | met |
+| model_rejection_1m (own), model at 1 MHz, 20 mA | at least 50 dB | 59.8 dB | 52.7 dB, slow_hot | met |
+| release_peak (own), 20 to 0.1 mA, 40 seeds, slow_cold, 1.65 V | at most 2% | slow_cold only | 0.79%, sample 28 | met |
+| release_peak_corners (own), 20 to 0.1 mA, 1.65 V | at most 2% | 0.24% | 0.52%, fast_hot | met |
+| rejection_high_band_margin (own), 10 kHz to 1 MHz, 20 mA | at least 53 dB | 54.2 dB | 51.0 dB, slow_hot | pending |
+| ffamp_margin_double_xd (own), XD estimate doubled | at least 45 deg | fast_hot only | 62.2 deg | met |
+| regulation_mismatch_10u (own), 40 seeds, slow_cold | within 2% | slow_cold only | -1.00%, sample 24 | met |
+| settling_rejection_1m (own), 1 ms after power-up and a step | at least 50 dB | slow_cold only | 50.1 dB | met |
 | pass_dropout (pass array alone, extracted) | at most 250 mV | 31.7 mV | 40.1 mV, slow_cold | met |
-| ffamp_alone_phase_margin (feedforward amplifier alone, extracted) | at least 45 deg | 60.0 deg | 56.0 deg, fast_hot | met |
+| ffamp_alone_phase_margin (feedforward amplifier alone, extracted) | at least 45 deg | 70.0 deg | 67.3 deg, fast_cold | met |
 
-Both drawn blocks pass DRC with zero errors and LVS in the same run. Bench run times at one corner,
-one run of the deck (wall time of the typical run unless noted), were recorded in the CI run of
-commit 52e4097, and those of the model bench and of the light-load fallback in `signoff sim` runs
-of commits ab6b96b and f762722:
+Both drawn blocks pass DRC with zero errors and LVS in the same run. With the range-switched Ix
+sink and the regulated diode the quiescent current at typical is 200.0 uA in the high range at
+20 mA and 45.8 uA in the low range at 2 mA. Bench run times at one corner, one run of the deck
+(typical unless noted), are the spans of the run folders of the same CI run, with eight runs
+sharing the machine:
 
 | Bench | Time |
 |---|---|
-| psrr_high | 13 s |
-| psrr_low | 11 s |
-| loop | 62 s |
-| ffamp_loop | 34 s |
-| regulation | 30 s |
-| light_load | 4 s (slow_cold sample), about 2 min where the operating point needs the power-up fallback |
-| load_step | 52 s |
-| iq | 21 s |
-| ripple | 107 s |
-| startup | 42 s |
-| release | 36 s (slow_cold sample) |
-| settling | 364 s (slow_cold) |
-| model | 28 s (block characterisation, calibration and model run) |
+| psrr_high | 8 s |
+| psrr_low | 18 s (two regulators) |
+| loop | 87 s |
+| ffamp_loop | 63 s (two passes) |
+| regulation | 19 s |
+| light_load | 7 s (slow_cold sample) |
+| load_step | 23 s |
+| iq | 13 s |
+| ripple | 89 s |
+| startup | 55 s |
+| release | 26 s (6 ms) |
+| settling | 224 s (slow_cold) |
 
 ## Sign-off
 
