@@ -47,14 +47,15 @@ end
 
 * SLOW RAMP
 * The soft start ends long before a 2 ms ramp does, so the pass device is still in dropout when
-* the reference is up. The run lasts 1 ms past the ramp.
+* the reference is up. The run lasts 1 ms past the ramp. Its step is held to 200 ns, because
+* with 500 ns the fast_cold runs at 100 uA and 10 uA stopped on a timestep too small.
 alterparam tramp=2m
 reset
 foreach index 1 2 3
   set tag = slow_$tags[$index]
   alter rload $loads[$index]
   alter vrange dc = $ranges[$index]
-  tran 100n 3m 0 500n
+  tran 100n 3m 0 200n
   let overshoot = 100*(vecmax(v(vout)) - 1.2)/1.2
   echo "overshoot_pct_$tag = $&overshoot"
   if overshoot gt $worst_overshoot

@@ -26,6 +26,8 @@ REJECTION_LOADS = [("high", 20e-3), ("high", 5e-3), ("high", 1e-3),
                    ("low", 2e-3), ("low", 0.1e-3), ("low", 0.01e-3)]
 LOOP_LOADS = [("high", 0.1e-3), ("high", 0.5e-3), ("high", 2e-3), ("high", 8e-3), ("high", 20e-3),
               ("low", 10e-6), ("low", 50e-6), ("low", 200e-6), ("low", 800e-6), ("low", 2e-3)]
+CAPACITOR_LOADS = [("high", 20e-3), ("low", 2e-3)]
+CAPACITORS = [(0.5e-6, 10e-3), (0.7e-6, 10e-3), (1.5e-6, 10e-3), (2.2e-6, 10e-3), (1e-6, 1e-3), (1e-6, 100e-3)]
 TEMPERATURE_LOADS = [("high", 20e-3), ("high", 1e-3), ("low", 10e-6)]
 TEMPERATURES = [-20, 27, 100]
 
@@ -219,8 +221,7 @@ iload vout 0 20m
 
 # PHASE MARGIN
 
-def loop_margin(runner, points):
-    circuit = """
+LOOP_CIRCUIT = """
 vsupply supply 0 {vdd}
 vref refsrc 0 {vref}
 vrange rangesrc 0 1.2
@@ -231,32 +232,38 @@ iload vout 0 20m
 vprobe fbdiv fbea dc 0 ac 0
 iprobe 0 fbdiv dc 0 ac 0
 """
+
+
+def tian(filename):
+    """Control lines of the two Tian runs at FB, writing the loop gain to filename."""
+    return [
+        "alter vprobe acmag = 1",
+        "alter iprobe acmag = 0",
+        "ac dec 20 10 100meg",
+        "let v1 = v(fbdiv)",
+        "let i1 = i(vprobe)",
+        "set first = $curplot",
+        "alter vprobe acmag = 0",
+        "alter iprobe acmag = 1",
+        "ac dec 20 10 100meg",
+        "let v1 = {$first}.v1",
+        "let i1 = {$first}.i1",
+        "let v2 = v(fbdiv)",
+        "let i2 = i(vprobe)",
+        "alter iprobe acmag = 0",
+        "let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))",
+        f"wrdata {filename} loop",
+    ]
+
+
+def loop_margin(runner, points):
     blocks = ["save vout fbdiv vprobe#branch"]
     files = {}
     for band, load in LOOP_LOADS:
         point = tag(band, load)
         files[point] = RUNS / f"loop_{point}.dat"
-        body = [
-            "alter vprobe acmag = 1",
-            "alter iprobe acmag = 0",
-            "ac dec 20 10 100meg",
-            "let v1 = v(fbdiv)",
-            "let i1 = i(vprobe)",
-            "set first = $curplot",
-            "alter vprobe acmag = 0",
-            "alter iprobe acmag = 1",
-            "ac dec 20 10 100meg",
-            "let v1 = {$first}.v1",
-            "let i1 = {$first}.i1",
-            "let v2 = v(fbdiv)",
-            "let i2 = i(vprobe)",
-            "alter iprobe acmag = 0",
-            "let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))",
-            f"wrdata {files[point].name} loop",
-        ]
-        text = checked_op(point, band, load, body)
-        blocks.append(text)
-    text = deck("Bodvane transistor sweep, loop margin", VIN_NOMINAL, 27, circuit, "\n\n".join(blocks))
+        blocks.append(checked_op(point, band, load, tian(files[point].name)))
+    text = deck("Bodvane transistor sweep, loop margin", VIN_NOMINAL, 27, LOOP_CIRCUIT, "\n\n".join(blocks))
     vout, failed = runner.run("loop", text)
 
     curves = []
@@ -280,6 +287,38 @@ iprobe 0 fbdiv dc 0 ac 0
             record.update(status="failed", reason=reason, vout_v=vout.get(point))
         points.append(record)
     write_csv("loop_gain.csv", ["range", "load_ma", "freq_hz", "gain_db", "phase_deg"], curves)
+
+
+def capacitor(runner, points):
+    """Phase margin at the heaviest load of each range with other output capacitors and ESR."""
+    blocks = ["save vout fbdiv vprobe#branch"]
+    files = {}
+    for cout, esr in CAPACITORS:
+        for band, load in CAPACITOR_LOADS:
+            point = f"{tag(band, load)}_{cout * 1e9:g}n_{esr * 1e3:g}m"
+            files[point] = RUNS / f"capacitor_{point}.dat"
+            blocks.append(f"alter c.xboard.xoutput.cout {cout:g}\nalter r.xboard.xoutput.resr {esr:g}\n"
+                          + checked_op(point, band, load, tian(files[point].name)))
+    text = deck("Bodvane transistor sweep, output capacitor", VIN_NOMINAL, 27, LOOP_CIRCUIT, "\n\n".join(blocks))
+    vout, failed = runner.run("capacitor", text)
+
+    for cout, esr in CAPACITORS:
+        for band, load in CAPACITOR_LOADS:
+            point = f"{tag(band, load)}_{cout * 1e9:g}n_{esr * 1e3:g}m"
+            reason = runner.outcome("capacitor", point, vout, failed, [files[point]])
+            record = dict(sweep="capacitor", range=band, load_a=load, vin_v=VIN_NOMINAL, temp_c=27,
+                          cout_f=cout, esr_ohm=esr)
+            if reason is None:
+                data = measure.read_wrdata(files[point], ["frequency", "loop"])
+                try:
+                    margin, crossover = measure.phase_margin(data["frequency"].real, data["loop"])
+                except ValueError as error:
+                    reason = f"no margin: {error}"
+                else:
+                    record.update(status="ok", value=margin, unit="deg", at_hz=crossover, vout_v=vout[point])
+            if reason is not None:
+                record.update(status="failed", reason=reason, vout_v=vout.get(point))
+            points.append(record)
 
 
 # STEPS
@@ -412,6 +451,11 @@ def summary(points):
             least = measure.worst(good, "value", "min")
             print(f"  least in the {band} range: {least['value']:.1f} deg at {load_text(least)}")
 
+    print("\nPhase margin against the output capacitor, VIN 1.55 V")
+    for record in (r for r in points if r["sweep"] == "capacitor"):
+        print(f"  {record['cout_f'] * 1e6:.1f} uF {record['esr_ohm'] * 1e3:5.0f} mOhm {record['range']:4} "
+              f"{load_text(record):>7}  " + figure(record, "{value:.1f} deg, crossover {at_khz:.1f} kHz"))
+
     print("\nSteps, 1 us edges")
     for name, caption in (("load_step", "load 2 to 20 mA, VIN 1.55 V"), ("line_step", "VIN 1.45 to 1.65 V, 20 mA")):
         records = [r for r in points if r["sweep"] == name]
@@ -438,10 +482,10 @@ def main():
     runner = Runner()
     points = []
     print("Transistor sweeps, typical corner")
-    for sweep in (rejection, loop_margin, load_step, line_step, temperature):
+    for sweep in (rejection, loop_margin, capacitor, load_step, line_step, temperature):
         sweep(runner, points)
 
-    fields = ["sweep", "range", "load_a", "vin_v", "temp_c", "edge", "figure",
+    fields = ["sweep", "range", "load_a", "vin_v", "temp_c", "cout_f", "esr_ohm", "edge", "figure",
               "status", "value", "unit", "at_hz", "vout_v", "reason"]
     write_csv("points.csv", fields,
               [[fmt(r.get(key), 9) if isinstance(r.get(key), float) else r.get(key, "") for key in fields] for r in points])
