@@ -25,23 +25,26 @@ xcasc_n_diode casc_n casc_n GND GND sg13_hv_nmos w=0.3u l=10u ng=1 $ weak diode,
 * moves the pair's common mode, and a cascode does not fit below 1.45 V.
 xinput_casc_src input_casc IBN VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ one PMOS unit
 xinput_casc_diode input_casc input_casc input_casc_low GND sg13_hv_nmos w=0.3u l=2u ng=1 $ denser than the cascodes
-xinput_casc_res input_casc_low tail GND rppd w=0.5u l=500u $ about 260 kOhm, drain headroom
+xinput_casc_res input_casc_low tail GND rppd w=0.5u l=1000u $ about 520 kOhm, drain headroom at 11.5 uA a side
 xinput_casc_cap input_casc GND cap_cmim w=26u l=26u $ 1 pF, keeps the feed's ripple out of the tail
 
 * TAIL
 xtail tail IBP GND GND sg13_hv_nmos w=9u l=2u ng=9 $ 2 uA pair plus the cascode bias
-xtail_high tail_high IBP GND GND sg13_hv_nmos w=22u l=2u ng=22 $ 5.5 uA more in the high range
-xtail_switch tail RH tail_high GND sg13_hv_nmos w=2u l=0.45u ng=1 $ range switch
+xtail_high tail_high IBP GND GND sg13_hv_nmos w=84u l=2u ng=84 $ 21 uA more in the high range, for gm at a third of the gain resistor
+xtail_switch tail RH tail_high GND sg13_hv_nmos w=8u l=0.45u ng=2 $ range switch, wide for the tail headroom at 21 uA
 
 * SOFT START
 * VREF reaches the input pair through a 25 us low-pass, so VOUT rises with the filtered reference
 * and the pass device never has to cut a full-on inrush at 1.2 V. The clamp's gate and well are on
 * VIN. At power-up it holds the filtered node near its threshold until VIN rises, because the
 * operating point at VIN = 0 would otherwise start the capacitor at VREF.
-xsoft_res VREF vref_soft GND rhigh w=0.5u l=492u $ about 1.3 MOhm, with 18 pF the same 25 us
-xsoft_cap1 vref_soft GND cap_cmim w=63u l=63u $ three 6 pF plates, 18 pF, to divide down the clamp's
-xsoft_cap2 vref_soft GND cap_cmim w=63u l=63u $ junction coupling from VIN
+xsoft_res VREF vref_soft GND rhigh w=0.5u l=246u $ about 0.67 MOhm, with 36 pF the same 25 us
+xsoft_cap1 vref_soft GND cap_cmim w=63u l=63u $ six 6 pF plates, 36 pF, for half the kT/C noise of 18 pF
+xsoft_cap2 vref_soft GND cap_cmim w=63u l=63u
 xsoft_cap3 vref_soft GND cap_cmim w=63u l=63u
+xsoft_cap4 vref_soft GND cap_cmim w=63u l=63u
+xsoft_cap5 vref_soft GND cap_cmim w=63u l=63u
+xsoft_cap6 vref_soft GND cap_cmim w=63u l=63u
 xsoft_clear GND VIN vref_soft VIN sg13_hv_pmos w=0.3u l=0.45u ng=1 $ least size, its junction couples VIN into the node
 
 * INPUT PAIR
@@ -49,18 +52,18 @@ xsoft_clear GND VIN vref_soft VIN sg13_hv_pmos w=0.3u l=0.45u ng=1 $ least size,
 * FB, which sits on 75 kOhm. The cascodes hold the input drains still. Keep them
 * narrow, because their drain capacitance to ground draws ripple current from
 * the fold nodes into the mirror.
-xinput_ref drain_ref vref_soft tail GND sg13_hv_nmos w=40u l=0.5u ng=8 $ weak inversion for gm
-xinput_fb drain_fb FB tail GND sg13_hv_nmos w=40u l=0.5u ng=8 $ matches xinput_ref
-xinput_casc_ref fold_ref input_casc drain_ref GND sg13_hv_nmos w=4u l=0.5u ng=1 $ keeps fold ripple off VREF
-xinput_casc_fb fold_fb input_casc drain_fb GND sg13_hv_nmos w=4u l=0.5u ng=1 $ keeps fold ripple off FB
+xinput_ref drain_ref vref_soft tail GND sg13_hv_nmos w=120u l=1u ng=24 $ gate area for flicker noise, near weak inversion at 11.5 uA
+xinput_fb drain_fb FB tail GND sg13_hv_nmos w=120u l=1u ng=24 $ matches xinput_ref
+xinput_casc_ref fold_ref input_casc drain_ref GND sg13_hv_nmos w=12u l=0.5u ng=3 $ keeps fold ripple off VREF, 0.17 V on the input drain
+xinput_casc_fb fold_fb input_casc drain_fb GND sg13_hv_nmos w=12u l=0.5u ng=3 $ keeps fold ripple off FB
 
 * FOLDING SOURCES
 xfold_ref fold_ref IBN VIN VIN sg13_hv_pmos w=12u l=2u ng=6 $ pair half plus 0.5 uA
 xfold_fb fold_fb IBN VIN VIN sg13_hv_pmos w=12u l=2u ng=6 $ matches xfold_ref
-xfold_ref_high fold_ref_high IBN VIN VIN sg13_hv_pmos w=38u l=2u ng=19 $ 6.25 uA in all for the high range
-xfold_fb_high fold_fb_high IBN VIN VIN sg13_hv_pmos w=38u l=2u ng=19 $ matches xfold_ref_high
-xfold_ref_switch fold_ref RHB fold_ref_high VIN sg13_hv_pmos w=4u l=0.45u ng=1 $ range switch
-xfold_fb_switch fold_fb RHB fold_fb_high VIN sg13_hv_pmos w=4u l=0.45u ng=1 $ range switch
+xfold_ref_high fold_ref_high IBN VIN VIN sg13_hv_pmos w=100u l=2u ng=50 $ 14 uA in all for the high range
+xfold_fb_high fold_fb_high IBN VIN VIN sg13_hv_pmos w=100u l=2u ng=50 $ matches xfold_ref_high
+xfold_ref_switch fold_ref RHB fold_ref_high VIN sg13_hv_pmos w=16u l=0.45u ng=4 $ range switch, about 10 mV at 12.5 uA
+xfold_fb_switch fold_fb RHB fold_fb_high VIN sg13_hv_pmos w=16u l=0.45u ng=4 $ matches xfold_ref_switch
 
 * FOLDING CASCODES
 * Each cascode sits in its own well, tied to its source, so its threshold does not move with VIN.
@@ -85,8 +88,8 @@ xbal_cas balance casc_p bal_top VIN sg13_hv_pmos w=4u l=0.5u ng=1 $ small drain 
 xbal_diode balance balance GND GND sg13_hv_nmos w=6u l=1u ng=1 $ MN1 density at 5 uA, centres the load range
 
 * GAIN RESISTOR
-xgain EAO gain_mid GND rppd w=0.5u l=530u $ about 275 kOhm, high range gain
-xgain_low gain_mid balance GND rppd w=0.5u l=1250u $ adds about 650 kOhm for the low range
+xgain EAO gain_mid GND rppd w=0.5u l=190u $ about 99 kOhm, 31 dB in the high range with the switch
+xgain_low gain_mid balance GND rppd w=0.5u l=1483u $ adds about 770 kOhm, 29.2 dB in the low range
 
 * RANGE SWITCH OF THE GAIN RESISTOR
 * The switch is a PMOS with a quiet gate. RH would put the supply ripple on the
