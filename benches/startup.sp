@@ -47,10 +47,12 @@ end
 
 * SLOW RAMP
 * The soft start ends long before a 2 ms ramp does, so the pass device is still in dropout when
-* the reference is up. The run lasts 1 ms past the ramp. Its step is held to 200 ns, because
-* with 500 ns the fast_cold runs at 100 uA and 10 uA stopped on a timestep too small.
+* the reference is up. The run lasts 1 ms past the ramp. Its step is held to 200 ns and its
+* truncation tolerance to 1, because with the defaults the fast_cold runs stopped on a timestep too
+* small as VOUT came out of dropout, at 50 ns steps too.
 alterparam tramp=2m
 reset
+option trtol=1
 foreach index 1 2 3
   set tag = slow_$tags[$index]
   alter rload $loads[$index]
