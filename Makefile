@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := psrr_high psrr_low loop ffamp_loop regulation load_step iq ripple startup release settling model
+BENCHES := psrr_high psrr_low loop ffamp_loop regulation load_step iq ripple startup release settling noise model
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out %_png.py,$(wildcard layout/*.py)))
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r

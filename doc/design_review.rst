@@ -30,7 +30,9 @@ Plan review
        only about two times below the low range's (about 1 kHz at 10 uA), where the Ix floor
        carries most of Ix.
      - loop bench (phase_margin_high, phase_margin_low) at every corner, and the planted fault
-       ix_sink_on_eao, which must fail phase_margin_high.
+       ix_sink_on_eao, which fails phase_margin_derated. With the error amplifier's pole near
+       2 MHz the loop keeps 58 degrees at 1 uF under the fault, so phase_margin_high no longer
+       catches it.
    * - R2
      - Compensation across MR put the right-half-plane zero gm_MR/Cc below the feedforward
        amplifier's unity-gain frequency, and at 10 uA the bias floor made the loop unstable.
@@ -313,19 +315,25 @@ project. The changed plan was then read once more (V1 to V5).
    * - R25
      - Output noise is 72 uV rms from 10 Hz to 10 MHz at typical and 20 mA.
      - serious
-     - Open. Later work on the divider, the input pair and the soft start.
-     - Not yet covered. The noise bench is not built yet.
+     - A second divider string of 48 kOhm in parallel in the high range, switched out of the low
+       range; an error amplifier input pair of 120/1 um with three times the high range's
+       current; a 36 pF soft start. 34.3 uV rms and 30.6 nV/rtHz at 100 kHz (doc/failures.rst).
+     - noise bench, own rows noise_rms and noise_density_100k at typical.
    * - R26
      - A 2 ms VIN ramp ends the soft start while the pass device is in dropout, and VOUT
        overshoots by 4.3%.
      - serious
-     - Open. Later work clamps EAO in dropout or holds the soft start.
-     - Not yet covered. The startup bench ramps VIN in 10 us only.
+     - The case does not hold on the current design: a 2 ms ramp overshoots 1.2 V by 0.45% at
+       most (fast_hot), so no clamp was added. The startup bench measures against 1.2 V.
+     - startup bench with its 2 ms ramp at 1 mA and each range's lightest load
+       (startup_overshoot) at every corner.
    * - R27
      - With 0.5 uF the loop has 36.5 degrees, and a 1 uF ceramic part can keep about 0.7 uF.
      - serious
-     - Open. Later work sets the loop for 0.7 uF.
-     - Not yet covered. The loop bench at 0.7 uF is not built yet.
+     - The error amplifier's output pole moved from 844 kHz to 1.92 MHz at slow_cold (three times
+       the pair current, a third of the gain resistor). 47.4 degrees least at 0.7 uF.
+     - loop bench's second pass at 0.7 uF over both ranges' loads, own row phase_margin_derated
+       at every corner; the capacitor and ESR sweep of make transistor-sweeps at typical.
    * - R28
      - MR has one dummy each side and sits 4.6 um off MP's centroid, the array has no guard
        rings and no GND port, and its pins are text labels only.
@@ -375,8 +383,8 @@ Review of the changed plan
      - A feedforward capacitor across the divider makes beta 1 above its pole and costs phase
        margin at 0.7 uF.
      - serious
-     - Open. Taken up with the noise and output capacitor work.
-     - Not yet covered.
+     - No feedforward capacitor across the divider. Its noise is cut by resistance instead.
+     - loop bench at 0.7 uF (phase_margin_derated).
    * - V3
      - A fixed branch limit on the injection mirror never acts at release, because it must pass
        about 90 uA at full load while the error amplifier opposes only the 0.25 uA pull-up.
@@ -388,8 +396,9 @@ Review of the changed plan
      - With a range-set replica density the low range's quiescent current rises, and a lower
        divider resistance for noise would push it past 60 uA.
      - serious
-     - The quiescent table of the plan is redone with the chosen Ix ratio (README). The divider
-       is unchanged in this round.
+     - The replica's density is set by the Ix sink's ratio without changing N, so the low range's
+       replica current stays near 1/4 of MN1's. The low-resistance divider string is switched out
+       of the low range. The README gives both quiescent figures.
      - iq (quiescent_low).
    * - V5
      - Ix reaches its floor about four EAOL time constants after a release, so a runaway can

@@ -280,7 +280,73 @@ at slow_cold, and 53.7 to 56.3 dB at the other corners (signoff sim of psrr_high
 corners, commit a828301). The high range's Ix sink was set by a sweep at typical (half-finger
 units of MN1: 3 units 49.74 dB, 4 units 49.39 dB) and at slow_hot (3 units 47.52 dB, 4 units
 47.97 dB), and 4 units are kept for the worst corner. Raising MP's Aint, the plan's remaining
-lever, needs the pass array redrawn and is not tried yet. The row stays in signoff/pending.
+lever, needs the pass array redrawn and was not tried.
+
+4. The error amplifier's output pole. EAO's pole sat at 844 kHz at slow_cold and 20 mA (the
+   -45 degree point of EAO against FB), right at crossover. The high range's pair current was
+   tripled (7.5 to 23 uA) with the gain resistor cut from 275 to 99 kOhm (30.9 dB against 30.1),
+   which moves the pole to 1.92 MHz. With the divider of the noise work (below) the row reads
+   53.4 dB at slow_hot, and 55 to 59 dB at the other corners (signoff sim of psrr_high at five
+   corners, commit 209e857). Met.
+
+Output noise
+------------
+
+The noise bench (.noise at the die's VOUT, high range, 20 mA, typical) read 71.8 uV rms from
+10 Hz to 10 MHz and 384, 156, 67 and 37 nV/rtHz at 1 kHz, 10 kHz, 100 kHz and 1 MHz (signoff sim,
+commit d758697). Per-device contributions from ngspice's noise summary, integrated over the same
+band, on probe copies of that deck:
+
+- the divider, 48.0 uV rms (45% of the power), of which the top 100 kOhm unit 41.6 uV;
+- the error amplifier, 52.9 uV rms: the input pair 25.9 and 25.3 uV (flicker noise up to about
+  100 kHz), the soft start's resistor 20.3 uV, the high range's fold sources 15.8 uV each, its
+  mirror 12.2 uV each;
+- the bias distributor, 7.6 uV.
+
+Changes, each judged with the noise bench at typical:
+
+1. The divider gains a second string of four 12 kOhm units in parallel in the high range, cut off
+   in the low range at its tap and its foot by switches driven from VOUT (a foot switch alone left
+   the top unit hanging between VOUT and FB and moved the low range's output to 0.96 V). The
+   divider's share fell to 16.4 uV and the total to 55.4 uV rms and 51.6 nV/rtHz at 100 kHz. A
+   tap switch gated straight from RHB put its ripple on FB in the low range (rejection at
+   100 kHz 67.5 against 64.0 dB), so the gates are driven from VOUT.
+2. The error amplifier's input pair grows from 40/0.5 to 120/1 um for its flicker noise, with
+   the tripled high-range current above, and the soft start holds 36 pF with 0.67 MOhm (the same
+   25 us). The amplifier's share fell to 29.9 uV. Four times the current with the old input
+   cascodes put the pair in triode and gave 88.0 uV; four times with the old small pair gave
+   61.9 uV.
+
+Together: 34.3 uV rms, and 205, 90, 30.6 and 18.9 nV/rtHz at 1 kHz, 10 kHz, 100 kHz and 1 MHz
+(signoff sim of the noise bench, commit 209e857, and the CI run of commit c301c34). Quiescent
+current at typical rose to 240.5 uA in the high range; the low range reads 46.1 uA (the new
+string is off there).
+
+The reworked amplifier is worse on its own supply figure. Its input-referred supply gain is
+-63.5 dB at typical in the low range and -64.2 dB in the high range, against -75.9 dB before
+(error amplifier testbench at typical, cells of commit 209e857; the other corners were not run).
+The regulator's rejection rose at the same time, so the figure stays listed in signoff/pending
+and its cause has not been probed.
+
+Derated output capacitor
+------------------------
+
+With 0.7 uF the loop had 39.4 degrees at 20 mA at slow_cold, where 1 uF gave 48.2 (loop bench,
+commit d758697). The error amplifier's pole at 844 kHz was the cause. With it at 1.92 MHz the
+least margin at 0.7 uF over both ranges and five corners is 47.4 degrees (slow_cold, 2 mA in the
+low range) and the high range holds 48.3 there (signoff sim of the loop bench, commit 209e857).
+The lower divider resistance added about 3 degrees on its own (42.5 degrees with the old
+amplifier).
+
+Start-up from a slow supply
+---------------------------
+
+A VIN ramp of 2 ms at 1 mA and each range's lightest load overshoots 1.2 V by 0.45% at most
+(fast_hot) on the current design, so no clamp of EAO was added (signoff sim of the startup bench,
+commit c301c34 work tree). The runs needed two numerical fixes: with a 500 ns step the fast_cold
+runs stopped on a timestep too small, and with the reworked error amplifier they stopped again as
+VOUT came out of dropout at 200, 100 and 50 ns. A truncation tolerance of 1 on the slow ramp lets
+every corner finish.
 
 Regulated diode at light load
 -----------------------------

@@ -14,6 +14,11 @@ gate's impedance and raises its pole. RANGE switches the error amplifier's bias,
 diode's bias and the Ix sink's ratio (four half-finger units of MN1 in the high range, three in
 the low range), and Ix leaves out a replica of the standing pull-up on G.
 
+For a quiet VCO supply the divider carries a second, 48 kOhm string in the high range, cut off
+in the low range by switches driven from VOUT, and the error amplifier's input pair is large and
+runs at 23 uA in the high range, which also keeps its output pole near 2 MHz for a derated 0.7 uF
+output capacitor.
+
 At power-up the reference reaches the error amplifier through a 25 us soft start, so VOUT rises
 to 1.2 V from below with no inrush overshoot. A standing 0.25 uA pull-up on MD's drain keeps MN1
 conducting at the lightest load, so the error amplifier keeps control of the gate when the
@@ -30,7 +35,7 @@ injection pair's low-pass lags after a power-up or a load release.
        │  ▼ MN1 (EAO)
   VREF ─── error amplifier (VREF against FB) ── EAO ── RC ── EAOL
  IBIAS, RANGE ── bias distributor ── 1 uA sinks and sources, RH and RHB to the error amplifier,
-                                       the driver's regulated diode and the Ix sink
+                                       the driver's regulated diode, the Ix sink and the divider
 ```
 
 | Pin | Direction | Level | Function |
@@ -71,68 +76,73 @@ multi-finger device each, with every wiring capacitor kept, and the regulator si
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 26c15b4, 2026-12-23, on 8
-cores; the whole CI run took 1011 s. The pass array and the feedforward amplifier are simulated
+Figures from the sign-off run of `.ci/run` on a clean clone of commit COMMIT, 2026-12-23, on 8
+cores; the whole CI run took DURATION s. The pass array and the feedforward amplifier are simulated
 from their extracted layouts, the other blocks from their schematics with wire estimates on the
 nets between blocks (signoff prints "on the schematic" for every row, because not every block is
 drawn). Rejection rows run at 1.45 V at every corner. Rows marked pending are listed in
 signoff/pending with their reasons, and the attempts at missed rows are in doc/failures.rst. Four
 planted faults are caught in the same run: the Ix sink's gates drawn on EAO fail
-phase_margin_high, MJ's gate on VX fails rejection_high_band, the VXL capacitor returned to GND
-fails the model's model_rejection_1m, and the replica's source strap drawn onto VIN fails the pass
-array's LVS. The datasheet's table (doc/characteristics.rst) holds the same run with the least and
-largest value of every row.
+phase_margin_derated (with 1 uF the loop keeps 58 degrees under it), MJ's gate on VX fails
+rejection_high_band, the VXL capacitor returned to GND fails the model's model_rejection_1m, and
+the replica's source strap drawn onto VIN fails the pass array's LVS. The datasheet's table
+(doc/characteristics.rst) holds the same run with the least and largest value of every row.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 54.2 dB | 51.0 dB, slow_hot | met |
-| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 42.8 dB | 41.8 dB, fast_cold | met |
-| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 58.2 dB | 57.3 dB, slow_hot | met |
-| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 42.7 dB | typical only | stretch, missed |
-| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 51.6 dB, sample 27 | met |
-| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 1.34%, sample 10 | met |
-| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 0.77% | 1.07%, fast_hot | met |
-| load_step_undershoot, 2 to 20 mA | at most 30 mV | 7.8 mV | 11.2 mV, fast_hot | met |
-| quiescent_high, 20 mA | at most 300 uA | 200.0 uA | typical only | met |
-| quiescent_low, 2 mA | at most 60 uA | 45.8 uA | typical only | met |
-| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 60.3 dB | typical only | met |
-| ripple_regulation | at most 1.5% | 0.75% | 1.04%, slow_hot | met |
-| phase_margin_high | at least 45 deg | 55.7 deg | 48.3 deg, slow_cold | met |
-| phase_margin_low | at least 45 deg | 64.0 deg | 55.3 deg, slow_cold | met |
-| ffamp_phase_margin | at least 45 deg | 72.5 deg | 69.1 deg, fast_hot | met |
-| startup_settling | at most 200 us | 101 us | 148 us, slow_cold | met |
-| startup_overshoot, against 1.2 V | at most 5% | 0.25% | 0.60%, fast_hot | met |
-| model_agreement, model against transistors at 1 MHz, 20 mA | at most 3 dB | 0.66 dB | 0.80 dB, fast_cold | met |
-| model_rejection_1m (own), model at 1 MHz, 20 mA | at least 50 dB | 59.8 dB | 52.7 dB, slow_hot | met |
-| release_peak (own), 20 to 0.1 mA, 40 seeds, slow_cold, 1.65 V | at most 2% | slow_cold only | 0.79%, sample 28 | met |
-| release_peak_corners (own), 20 to 0.1 mA, 1.65 V | at most 2% | 0.24% | 0.52%, fast_hot | met |
-| rejection_high_band_margin (own), 10 kHz to 1 MHz, 20 mA | at least 53 dB | 54.2 dB | 51.0 dB, slow_hot | pending |
+| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 56.7 dB | 53.4 dB, slow_hot | met |
+| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 43.0 dB | 42.2 dB, fast_cold | met |
+| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 58.2 dB | 57.2 dB, slow_hot | met |
+| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 42.9 dB | typical only | stretch, missed |
+| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 55.1 dB, sample 2 | met |
+| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 0.96%, sample 18 | met |
+| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 0.65% | 0.86%, fast_hot | met |
+| load_step_undershoot, 2 to 20 mA | at most 30 mV | 6.0 mV | 8.4 mV, fast_hot | met |
+| quiescent_high, 20 mA | at most 300 uA | 240.5 uA | typical only | met |
+| quiescent_low, 2 mA | at most 60 uA | 46.1 uA | typical only | met |
+| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 62.1 dB | typical only | met |
+| ripple_regulation | at most 1.5% | 0.63% | 0.83%, slow_hot | met |
+| phase_margin_high | at least 45 deg | 70.2 deg | 65.6 deg, slow_cold | met |
+| phase_margin_low | at least 45 deg | 64.6 deg | 55.7 deg, slow_cold | met |
+| ffamp_phase_margin | at least 45 deg | 72.5 deg | 69.9 deg, fast_hot | met |
+| startup_settling | at most 200 us | 99 us | 144 us, slow_cold | met |
+| startup_overshoot, against 1.2 V, 10 us and 2 ms ramps | at most 5% | 0.29% | 0.45%, fast_hot | met |
+| model_agreement, model against transistors at 1 MHz, 20 mA | at most 3 dB | 0.40 dB | 0.47 dB, fast_cold | met |
+| model_rejection_1m (own), model at 1 MHz, 20 mA | at least 50 dB | 61.8 dB | 53.3 dB, slow_hot | met |
+| release_peak (own), 20 to 0.1 mA, 40 seeds, slow_cold, 1.65 V | at most 2% | slow_cold only | 0.35%, sample 8 | met |
+| release_peak_corners (own), 20 to 0.1 mA, 1.65 V | at most 2% | 0.15% | 0.29%, fast_hot | met |
+| rejection_high_band_margin (own), 10 kHz to 1 MHz, 20 mA | at least 53 dB | 56.7 dB | 53.4 dB, slow_hot | met |
 | ffamp_margin_double_xd (own), XD estimate doubled | at least 45 deg | fast_hot only | 62.2 deg | met |
-| regulation_mismatch_10u (own), 40 seeds, slow_cold | within 2% | slow_cold only | -1.00%, sample 24 | met |
-| settling_rejection_1m (own), 1 ms after power-up and a step | at least 50 dB | slow_cold only | 50.1 dB | met |
+| phase_margin_derated (own), 0.7 uF, both ranges | at least 45 deg | 56.9 deg | 47.4 deg, slow_cold | met |
+| noise_rms (own), 10 Hz to 10 MHz, 20 mA | at most 40 uV | 34.3 uV | typical only | met |
+| noise_density_100k (own), 20 mA | at most 40 nV/rtHz | 30.6 nV/rtHz | typical only | met |
+| regulation_mismatch_10u (own), 40 seeds, slow_cold | within 2% | slow_cold only | 0.59%, sample 10 | met |
+| settling_rejection_1m (own), 1 ms after power-up and a step | at least 50 dB | slow_cold only | 52.8 dB | met |
 | pass_dropout (pass array alone, extracted) | at most 250 mV | 31.7 mV | 40.1 mV, slow_cold | met |
 | ffamp_alone_phase_margin (feedforward amplifier alone, extracted) | at least 45 deg | 70.0 deg | 67.3 deg, fast_cold | met |
 
-Both drawn blocks pass DRC with zero errors and LVS in the same run. With the range-switched Ix
-sink and the regulated diode the quiescent current at typical is 200.0 uA in the high range at
-20 mA and 45.8 uA in the low range at 2 mA. Bench run times at one corner, one run of the deck
-(typical unless noted), are the spans of the run folders of the same CI run, with eight runs
-sharing the machine:
+Both drawn blocks pass DRC with zero errors and LVS in the same run. Quiescent current at typical
+is 240.5 uA in the high range at 20 mA and 46.1 uA in the low range at 2 mA, with the Ix sink at a
+third of MN1's current in the high range and a quarter in the low range, the regulated diode's
+bias range-switched, and the divider's low-resistance string off in the low range. Bench run times
+at one corner, one run of the deck (typical unless noted), are the spans of the run folders of the
+same CI run, with eight runs sharing the machine:
 
 | Bench | Time |
 |---|---|
-| psrr_high | 8 s |
-| psrr_low | 18 s (two regulators) |
-| loop | 87 s |
-| ffamp_loop | 63 s (two passes) |
-| regulation | 19 s |
-| light_load | 7 s (slow_cold sample) |
-| load_step | 23 s |
-| iq | 13 s |
-| ripple | 89 s |
-| startup | 55 s |
-| release | 26 s (6 ms) |
-| settling | 224 s (slow_cold) |
+| psrr_high | 10 s |
+| psrr_low | 21 s (two regulators) |
+| loop | 133 s (1 uF and 0.7 uF) |
+| ffamp_loop | 54 s (two passes) |
+| regulation | 18 s |
+| light_load | 6 s (slow_cold sample) |
+| load_step | 28 s |
+| iq | 15 s |
+| ripple | 108 s |
+| startup | 149 s (10 us and 2 ms ramps) |
+| release | 24 s (6 ms) |
+| settling | 251 s (slow_cold) |
+| noise | 4 s |
 
 ## Sign-off
 
