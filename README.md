@@ -76,14 +76,15 @@ multi-finger device each, with every wiring capacitor kept, and the regulator si
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit COMMIT, 2026-12-23, on 8
-cores; the whole CI run took DURATION s. The pass array and the feedforward amplifier are simulated
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 6d74cfa, 2026-12-23, on 8
+cores; the whole CI run took 1254 s and failed only on that fault, which commit 5085d4f lists as pending. The pass array and the feedforward amplifier are simulated
 from their extracted layouts, the other blocks from their schematics with wire estimates on the
 nets between blocks (signoff prints "on the schematic" for every row, because not every block is
 drawn). Rejection rows run at 1.45 V at every corner. Rows marked pending are listed in
-signoff/pending with their reasons, and the attempts at missed rows are in doc/failures.rst. Four
-planted faults are caught in the same run: the Ix sink's gates drawn on EAO fail
-phase_margin_derated (with 1 uF the loop keeps 58 degrees under it), MJ's gate on VX fails
+signoff/pending with their reasons, and the attempts at missed rows are in doc/failures.rst. Three
+planted faults are caught in the same run, and one is a listed miss: the Ix sink's gates drawn on
+EAO take phase_margin_derated below 45 degrees at typical and fast_cold, but its slow_cold run finds
+no operating point, so signoff does not count it (signoff/pending). MJ's gate on VX fails
 rejection_high_band, the VXL capacitor returned to GND fails the model's model_rejection_1m, and
 the replica's source strap drawn onto VIN fails the pass array's LVS. The datasheet's table
 (doc/characteristics.rst) holds the same run with the least and largest value of every row.
