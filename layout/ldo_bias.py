@@ -1,0 +1,363 @@
+import os
+import klayout.db as db
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("ldo_bias")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.8
+PIN_GAP = 1.6
+GAP_GROUP = 1.6                  # room for a gate contact and its riser
+GAP_FINGER = 0.8
+
+PORTS = ["VIN", "GND", "IBIAS", "RANGE", "RH", "RHB",
+         "IBN_EA", "IBP_EA", "IBN_DRV", "IBP_DRV", "IBN_FF", "IBP_FF"]
+WIDE_PORTS = ["VIN", "GND"]
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+
+def square(name, x, y, half):
+    rect(name, x - half, y - half, x + half, y + half)
+
+
+def via(x, y, low, high):
+    for index in range(METALS.index(low), METALS.index(high)):
+        square(CUTS[index], x, y, 0.095)
+        square(METALS[index], x, y, 0.2)
+        square(METALS[index + 1], x, y, 0.2)
+
+
+def place(pcell, x, y, **params):
+    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+    return cell
+
+
+def boxes(cell, name):
+    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
+    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+                  for box in (polygon.bbox() for polygon in region.each()))
+
+
+# ROW CONTENTS
+# Every instance is one PCell given as (model, w, l, ng, source, drain, gate, gate side).
+# Mirror fingers are single PCells, so a matched group interleaves its devices finger by finger.
+N = "nmosHV"
+P = "pmosHV"
+
+
+def interleave(devices, order):
+    return [devices[letter] for letter in order]
+
+
+def dummied(fingers, rail):
+    model, w, l = fingers[0][:3]
+    dummy = (model, w / fingers[0][3], l, 1, rail, rail, rail, "dummy")
+    return [dummy] + fingers + [dummy]
+
+
+# Sinks from IBIAS: m (master), p (PMOS rail), d (driver), f (feedforward amplifier)
+sink_bottoms = {key: (N, 2, 4, 1, "GND", drain, "IBIAS", "top")
+                for key, drain in zip("mpdf", ["nm", "np", "nd", "nf"])}
+sink_tops = {key: (N, 4, 1, 1, source, drain, "IBIAS", "top")
+             for key, source, drain in zip("mpdf", ["nm", "np", "nd", "nf"],
+                                           ["IBIAS", "pg", "IBN_DRV", "IBN_FF"])}
+ea_sink_bottoms = {"e": (N, 2, 4, 1, "GND", "nes", "ibias_ea", "top"),
+                   "m": (N, 2, 4, 1, "GND", "nm2s", "ibias_ea", "top")}
+ea_sink_tops = {"e": (N, 4, 1, 1, "nes", "ne", "ibias_ea", "top"),
+                "m": (N, 4, 1, 1, "nm2s", "nm2", "ibias_ea", "top")}
+
+# Sources from pg: p (PMOS master), d (driver), f (feedforward amplifier)
+source_bottoms = {key: (P, 2, 4, 1, "VIN", drain, "pg", "top")
+                  for key, drain in zip("pdf", ["pp", "pd", "pf"])}
+source_tops = {key: (P, 4, 1, 1, source, drain, "pg", "top")
+               for key, source, drain in zip("pdf", ["pp", "pd", "pf"], ["pg", "IBP_DRV", "IBP_FF"])}
+ea_source_bottoms = {"m": (P, 2, 4, 1, "VIN", "pms", "pm", "top"),
+                     "e": (P, 2, 4, 1, "VIN", "pe", "pm", "top")}
+ea_source_tops = {"m": (P, 4, 1, 1, "pms", "pm", "pm", "top"),
+                  "e": (P, 4, 1, 1, "pe", "pec", "pm", "top")}
+
+ROWS = [
+    # ROW A: LONG NMOS
+    ("a", False, "GND", [
+        dummied(interleave(sink_bottoms, "mpdffdpm"), "GND"),     # xnmb xnpb xndb xnfb
+        dummied(interleave(ea_sink_bottoms, "emme"), "GND"),      # xneb xnm2b
+        [(N, 1, 4, 1, "GND", "npc", "ibias_ea", "top")],          # xnpcb
+        [(N, 0.5, 4, 1, "GND", "ncd", "ncd", "top")],             # xnca
+    ], ["IBIAS", "nm", "np", "nd", "nf", "ibias_ea", "nes", "nm2s", "npc", "ncd"], []),
+
+    # ROW B: SHORT NMOS
+    ("b", False, "GND", [
+        dummied(interleave(sink_tops, "mpdffdpmmpdffdpm"), "GND"),  # xnmt xnpt xndt xnft
+        dummied(interleave(ea_sink_tops, "emmeemme"), "GND"),       # xnet xnm2t
+        [(N, 4, 1, 1, "npc", "pcas", "ibias_ea", "top")],           # xnpc
+        [(N, 2, 0.5, 1, "ne", "IBN_EA", "ncas", "top"),             # xnec
+         (N, 2, 0.5, 1, "nm2", "pm", "ncas", "top")],               # xnmc
+        [(N, 2, 0.45, 1, "GND", "rb", "RANGE", "top")],             # xlsn
+        [(N, 1, 0.45, 1, "GND", "RH", "rb", "top")],                # xi1n
+        [(N, 1, 0.45, 1, "GND", "RHB", "RH", "top")],               # xi2n
+    ], ["IBIAS", "pg", "IBN_DRV", "IBN_FF", "ibias_ea", "ne", "nm2", "pcas", "IBN_EA", "pm",
+        "ncas", "RANGE", "rb", "RH", "RHB"],
+     ["nm", "np", "nd", "nf", "nes", "nm2s", "npc"]),
+
+    # ROW C: SHORT PMOS
+    ("c", True, "VIN", [
+        dummied(interleave(source_tops, "pdffdppdffdp"), "VIN"),    # xppt xpdt xpft
+        dummied(interleave(ea_source_tops, "meemmeem"), "VIN"),     # xpmt xpet
+        [(P, 4, 1, 1, "pn", "ncas", "pg", "top")],                  # xpnt
+        [(P, 2, 0.5, 1, "pec", "IBP_EA", "pcas", "top")],           # xpec
+        [(P, 1, 0.45, 1, "VIN", "RH", "rb", "top")],                # xi1p
+        [(P, 1, 0.45, 1, "VIN", "RHB", "RH", "top")],               # xi2p
+    ], ["pg", "IBP_DRV", "IBP_FF", "pm", "pec", "ncas", "IBP_EA", "pcas", "rb", "RH", "RHB"],
+     ["pp", "pd", "pf", "pms", "pe", "pn"]),
+
+    # ROW D: LONG PMOS
+    ("d", True, "VIN", [
+        dummied(interleave(source_bottoms, "pdffdp"), "VIN"),       # xppb xpdb xpfb
+        dummied(interleave(ea_source_bottoms, "meem"), "VIN"),      # xpmb xpeb
+        [(P, 1, 4, 1, "VIN", "pn", "pg", "top")],                   # xpnb
+        [(P, 0.5, 4, 1, "VIN", "pcd", "pcd", "top")],               # xpca
+    ], ["pg", "pm", "pp", "pd", "pf", "pms", "pe", "pn", "pcd"], []),
+]
+
+CAPS = [  # name, side, top plate, bottom plate
+    ("xpcc", 18, "pcas", "VIN"),
+    ("xpmc", 26, "pm", "VIN"),
+    ("xfc", 26, "ibias_ea", "GND"),
+]
+# Magic counts each bend as 1.18 um of length, so the segments are shortened until the
+# extracted total equals the schematic's l (370 and 740 um).
+RESISTORS = [  # name, bends, segment length, ends
+    ("xfr", 17, 19.44, ("IBIAS", "ibias_ea")),
+    ("xncr", 17, 19.44, ("ncas", "ncd")),
+    ("xpcr", 17, 19.44, ("pcd", "pcas")),
+    ("xlsr", 35, 19.41, ("VIN", "rb")),
+]
+
+# SPINE ORDER
+# A net leaves its row on a vertical Metal3 spine left of the rows when it is a port, meets
+# another row, or reaches a capacitor or resistor.
+rows_of = {}
+for name, _, tap_net, _, above, below in ROWS:
+    for net in above + below + [tap_net]:
+        rows_of.setdefault(net, set()).add(name)
+shared = set(PORTS)
+shared |= {net for net, names in rows_of.items() if len(names) > 1}
+shared |= {net for _, _, plate, bottom in CAPS for net in (plate, bottom)}
+shared |= {net for _, _, _, ends in RESISTORS for net in ends}
+inner = sorted(shared - set(PORTS))
+SPINES = []
+for index, port in enumerate(PORTS):
+    SPINES.append(port)
+    SPINES += inner[2 * index:2 * index + 2]
+SPINES += inner[2 * len(PORTS):]
+
+
+def pin_half(net):
+    return 1.0 if net in WIDE_PORTS else 0.3
+
+
+spine_x = {}
+x = -1.6 + SPINE_PITCH
+last_port = None
+for net in SPINES:
+    x -= SPINE_PITCH
+    if net in PORTS and last_port is not None:
+        x = min(x, spine_x[last_port] - pin_half(last_port) - PIN_GAP - pin_half(net))
+    if net in PORTS:
+        last_port = net
+    spine_x[net] = x
+spine_ys = {net: [] for net in SPINES}
+tracks = {}                      # (row, net) -> [y, xmin, xmax]
+
+
+def track_point(row, net, x):
+    entry = tracks[(row, net)]
+    entry[1] = min(entry[1], x)
+    entry[2] = max(entry[2], x)
+
+
+# TRANSISTOR ROWS
+# Instances with the same gate share one poly bar, contacted at the group's left end.
+# A dummy has every terminal on the row's rail and its own gate contact, below at the
+# group's left end and above at its right end, where no bar of the group passes.
+def build_row(row, y0, groups, above, below, tap_net, pmos):
+    wmax = max(instance[1] / instance[3] for group in groups for instance in group)
+    for index, net in enumerate(above):
+        tracks[(row, net)] = [y0 + wmax + 1.4 + TRACK_PITCH * index, 1e9, -1e9]
+    for index, net in enumerate(below):
+        tracks[(row, net)] = [y0 - 1.5 - TRACK_PITCH * index, 1e9, -1e9]
+    tap_top = y0 - 1.5 - TRACK_PITCH * len(below) - 0.1 if below else y0 - 1.3
+    tap_y = tap_top - 1.0
+
+    def run_to(net, x, y_from, width):
+        if net == tap_net:
+            rect("Metal1", x - width / 2, y_from, x + width / 2, tap_y + 0.5)
+            return
+        y = tracks[(row, net)][0]
+        rect("Metal1", x - width / 2, y_from, x + width / 2, y)
+        via(x, y, "Metal1", "Metal2")
+        track_point(row, net, x)
+
+    def tie_dummy(cell, x, finger, below):
+        metal = boxes(cell, "Metal1")
+        x0, _, x1, _ = boxes(cell, "GatPoly")[0]
+        xc = x + (x0 + x1) / 2
+        if below:
+            rect("GatPoly", x + x0, y0, x + x1, y0 - 0.85)
+            y = y0 - 0.6
+            block_top = y0 + finger / 2
+        else:
+            rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
+            y = y0 + finger + 0.6
+            block_top = y + 0.155
+        square("Cont", xc, y, 0.08)
+        rect("Metal1", x + metal[0][0], tap_y + 0.5, x + metal[-1][2], block_top)
+
+    x = 0.0
+    for group in groups:
+        group_start = x
+        bars = {}
+        for position, (model, w, l, ng, source, drain, gate, side) in enumerate(group):
+            cell = place(model, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
+            finger = w / ng
+            for index, (x0, _, x1, _) in enumerate(boxes(cell, "Metal1")):
+                run_to(drain if index % 2 else source, x + (x0 + x1) / 2, y0 + finger / 2, x1 - x0)
+            right = x + boxes(cell, "Activ")[0][2]
+            if side == "dummy":
+                tie_dummy(cell, x, finger, position == 0)
+                x = right + GAP_FINGER
+                continue
+            for x0, _, x1, _ in boxes(cell, "GatPoly"):
+                rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
+                span = bars.setdefault((gate, finger), [1e9, -1e9])
+                span[0] = min(span[0], x + x0)
+                span[1] = max(span[1], x + x1)
+            x = right + GAP_FINGER
+        for (gate, finger), (x0, x1) in bars.items():
+            y = y0 + finger + 0.65
+            xc = group_start - 0.5
+            rect("GatPoly", xc - 0.22, y - 0.2, x1, y + 0.2)
+            track_y = tracks[(row, gate)][0]
+            square("Cont", xc, y, 0.08)
+            square("Metal1", xc, y, 0.155)
+            rect("Metal1", xc - 0.1, y, xc + 0.1, track_y)
+            via(xc, track_y, "Metal1", "Metal2")
+            track_point(row, gate, xc)
+        x = right + GAP_GROUP
+    row_end = x - GAP_GROUP
+
+    # WELLS AND TAPS
+    rect("ThickGateOx", -0.62, y0 - 1.0, row_end + 0.62, y0 + wmax + 1.0)
+    if pmos:
+        place("ntap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
+        rect("NWell", -0.8, tap_y - 0.5, row_end + 0.8, y0 + wmax + 1.0)
+    else:
+        place("ptap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
+    rect("Metal1", spine_x[tap_net] - 0.155, tap_y + 0.03, 0.5, tap_y + 0.97)
+    via(spine_x[tap_net], tap_y + 0.5, "Metal1", "Metal3")
+    spine_ys[tap_net].append(tap_y + 0.5)
+
+    for (track_row, net), (y, xmin, xmax) in tracks.items():
+        if track_row != row or xmin > xmax:
+            continue
+        if net in spine_x:
+            xmin = spine_x[net]
+            via(xmin, y, "Metal2", "Metal3")
+            spine_ys[net].append(y)
+        rect("Metal2", xmin - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
+    return row_end, y0 + wmax + 1.4 + TRACK_PITCH * len(above)
+
+
+# ROW STACK
+# A row's tap, or its n-well, starts 1.5 um above the previous row's tracks.
+rows_right = 0.0
+row_top = -3.8
+for name, pmos, tap_net, groups, above, below in ROWS:
+    tap_depth = 1.5 + TRACK_PITCH * len(below) + 1.1 if below else 2.3
+    y0 = row_top + 1.5 + tap_depth + (0.5 if pmos else 0.0)
+    row_end, row_top = build_row(name, y0, groups, above, below, tap_net, pmos)
+    rows_right = max(rows_right, row_end)
+
+# CAPACITORS
+# The plates stack below row A. Metal5 and TopMetal1 stay at the plates, with short tabs at the
+# left edge where the vias land, and Metal4 runs on to the spines.
+def plate_feed(net, x, y):
+    via(x, y, "Metal4", "Metal5")
+    rect("Metal4", spine_x[net], y - 0.2, x, y + 0.2)
+    via(spine_x[net], y, "Metal3", "Metal4")
+    spine_ys[net].append(y)
+
+
+cap_y = -5.0
+for name, side, plate, bottom in CAPS:
+    cap_y -= side + 2.5
+    place("cmim", 0, cap_y, w=f"{side}u", l=f"{side}u")
+    rect("Metal5", -2.6, cap_y + 2.0, -0.6, cap_y + 3.0)
+    plate_feed(bottom, -2.0, cap_y + 2.5)
+
+    plate_y = cap_y + side - 3.0
+    rect("TopMetal1", -3.4, plate_y - 1.1, 1.0, plate_y + 1.1)
+    square("TopVia1", -2.6, plate_y, 0.21)
+    square("Metal5", -2.6, plate_y, 0.5)
+    plate_feed(plate, -2.6, plate_y)
+caps_bottom = cap_y - 0.6
+
+# RESISTORS
+# Each rhigh bends back to its start, so both ends sit at its foot. The end furthest right
+# takes the lowest Metal2 line, so no riser crosses another end's line.
+res_x = 30.0
+res_y = caps_bottom + 1.0
+ends = []
+for name, bends, segment, nets in RESISTORS:
+    resistor = place("rhigh", res_x, res_y, w="0.5u", l=f"{segment}u", b=bends, ps="0.18u")
+    pads = boxes(resistor, "Metal1")
+    for net, (x0, y0, x1, y1) in zip(nets, (pads[0], pads[-1])):
+        ends.append((res_x + (x0 + x1) / 2, res_y + (y0 + y1) / 2, net))
+    res_x += resistor.dbbox().right + 2.0
+for index, (end_x, pad_y, net) in enumerate(sorted(ends)):
+    low_y = caps_bottom - 1.0 - TRACK_PITCH * index
+    via(end_x, pad_y, "Metal1", "Metal2")
+    rect("Metal2", end_x - 0.11, low_y, end_x + 0.11, pad_y)
+    rect("Metal2", spine_x[net] - 0.155, low_y - 0.11, end_x + 0.11, low_y + 0.11)
+    via(spine_x[net], low_y, "Metal2", "Metal3")
+    spine_ys[net].append(low_y)
+
+# SPINES AND PINS
+pin_top = row_top + 2.0
+for net, ys in spine_ys.items():
+    x = spine_x[net]
+    high = pin_top if net in PORTS else max(ys)
+    rect("Metal3", x - 0.11, min(ys), x + 0.11, high)
+for net in PORTS:
+    x = spine_x[net]
+    half = pin_half(net)
+    for name in ("Metal3", "Metal3.pin"):
+        rect(name, x - half, pin_top - 1.5, x + half, pin_top)
+    top.shapes(layer["Metal3.text"]).insert(db.Text(net, db.Trans(db.Point(um(x), um(pin_top - 0.75)))))
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(os.path.join(root, "build", "gds", "ldo_bias.gds"), options)
