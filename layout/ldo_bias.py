@@ -76,22 +76,28 @@ def dummied(fingers, rail):
     return [dummy] + fingers + [dummy]
 
 
+# The 4 um bottoms are drawn as two 2 um fingers in parallel, so that they can take
+# common-centroid order with the others.
+
 # Sinks from IBIAS: m (master), p (PMOS rail), d (driver), f (feedforward amplifier)
 sink_bottoms = {key: (N, 2, 4, 1, "GND", drain, "IBIAS", "top")
                 for key, drain in zip("mpdf", ["nm", "np", "nd", "nf"])}
 sink_tops = {key: (N, 4, 1, 1, source, drain, "IBIAS", "top")
              for key, source, drain in zip("mpdf", ["nm", "np", "nd", "nf"],
                                            ["IBIAS", "pg", "IBN_DRV", "IBN_FF"])}
+# The amplifier's sinks: e (IBN_EA), m (PMOS master), c (pcas bias)
 ea_sink_bottoms = {"e": (N, 2, 4, 1, "GND", "nes", "ibias_ea", "top"),
                    "m": (N, 2, 4, 1, "GND", "nm2s", "ibias_ea", "top")}
 ea_sink_tops = {"e": (N, 4, 1, 1, "nes", "ne", "ibias_ea", "top"),
-                "m": (N, 4, 1, 1, "nm2s", "nm2", "ibias_ea", "top")}
+                "m": (N, 4, 1, 1, "nm2s", "nm2", "ibias_ea", "top"),
+                "c": (N, 4, 1, 1, "npc", "pcas", "ibias_ea", "top")}
 
-# Sources from pg: p (PMOS master), d (driver), f (feedforward amplifier)
+# Sources from pg: p (PMOS master), d (driver), f (feedforward amplifier), n (ncas bias)
 source_bottoms = {key: (P, 2, 4, 1, "VIN", drain, "pg", "top")
                   for key, drain in zip("pdf", ["pp", "pd", "pf"])}
 source_tops = {key: (P, 4, 1, 1, source, drain, "pg", "top")
-               for key, source, drain in zip("pdf", ["pp", "pd", "pf"], ["pg", "IBP_DRV", "IBP_FF"])}
+               for key, source, drain in zip("pdfn", ["pp", "pd", "pf", "pn"],
+                                             ["pg", "IBP_DRV", "IBP_FF", "ncas"])}
 ea_source_bottoms = {"m": (P, 2, 4, 1, "VIN", "pms", "pm", "top"),
                      "e": (P, 2, 4, 1, "VIN", "pe", "pm", "top")}
 ea_source_tops = {"m": (P, 4, 1, 1, "pms", "pm", "pm", "top"),
@@ -109,8 +115,7 @@ ROWS = [
     # ROW B: SHORT NMOS
     ("b", False, "GND", [
         dummied(interleave(sink_tops, "mpdffdpmmpdffdpm"), "GND"),  # xnmt xnpt xndt xnft
-        dummied(interleave(ea_sink_tops, "emmeemme"), "GND"),       # xnet xnm2t
-        [(N, 4, 1, 1, "npc", "pcas", "ibias_ea", "top")],           # xnpc
+        dummied(interleave(ea_sink_tops, "emmecemme"), "GND"),      # xnet xnm2t xnpc
         [(N, 2, 0.5, 1, "ne", "IBN_EA", "ncas", "top"),             # xnec
          (N, 2, 0.5, 1, "nm2", "pm", "ncas", "top")],               # xnmc
         [(N, 2, 0.45, 1, "GND", "rb", "RANGE", "top")],             # xlsn
@@ -122,9 +127,8 @@ ROWS = [
 
     # ROW C: SHORT PMOS
     ("c", True, "VIN", [
-        dummied(interleave(source_tops, "pdffdppdffdp"), "VIN"),    # xppt xpdt xpft
+        dummied(interleave(source_tops, "pdffdpnpdffdp"), "VIN"),   # xppt xpdt xpft xpnt
         dummied(interleave(ea_source_tops, "meemmeem"), "VIN"),     # xpmt xpet
-        [(P, 4, 1, 1, "pn", "ncas", "pg", "top")],                  # xpnt
         [(P, 2, 0.5, 1, "pec", "IBP_EA", "pcas", "top")],           # xpec
         [(P, 1, 0.45, 1, "VIN", "RH", "rb", "top")],                # xi1p
         [(P, 1, 0.45, 1, "VIN", "RHB", "RH", "top")],               # xi2p
