@@ -144,7 +144,7 @@ def spine_points(nets, y):
 top_extra = spine_points(["GND", "VOUT", "FB", "RHB", "tap", "foot"], 0) + [(net, x, 0) for net, (x, _) in PINS.items()]
 top_tracks, top_levels = pack_tracks(top_points, STRIP_TOP + 1.4, STRIP_TRACK_PITCH, top_extra)
 pack_tracks(low_bottom, STRIP_TOP - LOW_SEGMENT - 1.4, -STRIP_TRACK_PITCH, spine_points(["GND"], 0))
-high_tracks, high_levels = pack_tracks(high_bottom, STRIP_TOP - HIGH_SEGMENT - 1.4, -STRIP_TRACK_PITCH,
+_, high_levels = pack_tracks(high_bottom, STRIP_TOP - HIGH_SEGMENT - 1.4, -STRIP_TRACK_PITCH,
                                        spine_points(["GND"], 0))
 high_floor = STRIP_TOP - HIGH_SEGMENT - 1.4 - STRIP_TRACK_PITCH * high_levels
 
@@ -203,7 +203,7 @@ def build_row(y0, groups, above, tap_net, pmos):
     via(spine_x[tap_net], tap_y + 0.5, "Metal1", "Metal3")
     spine_ys[tap_net].append(tap_y + 0.5)
 
-    for net, (y, xmin, xmax) in tracks.items():
+    for net, (y, _, xmax) in tracks.items():
         via(spine_x[net], y, "Metal2", "Metal3")
         spine_ys[net].append(y)
         rect("Metal2", spine_x[net] - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
