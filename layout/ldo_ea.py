@@ -1,0 +1,401 @@
+import os
+import klayout.db as db
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("ldo_ea")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.8
+GAP_GROUP = 1.6                  # room for a gate contact and its riser
+GAP_FINGER = 0.8
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+
+def square(name, x, y, half):
+    rect(name, x - half, y - half, x + half, y + half)
+
+
+def via(x, y, low, high):
+    for index in range(METALS.index(low), METALS.index(high)):
+        square(CUTS[index], x, y, 0.095)
+        square(METALS[index], x, y, 0.2)
+        square(METALS[index + 1], x, y, 0.2)
+
+
+def place(pcell, x, y, **params):
+    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
+    return cell
+
+
+def boxes(cell, name):
+    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
+    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+                  for box in (polygon.bbox() for polygon in region.each()))
+
+
+# NETS ON SPINES
+# Inner nets run on vertical Metal3 spines left of the rows. The ports sit further out on a
+# wider pitch, because their spines end in the pins on the top edge.
+INNER = ["casc_p", "casc_n", "input_casc", "input_casc_low", "tail", "vref_soft", "fold_ref",
+         "fold_fb", "fold_ref_high", "fold_fb_high", "mirror", "balance", "gain_mid", "range_gate"]
+PORTS = ["VIN", "GND", "VREF", "FB", "EAO", "IBN", "IBP", "RH", "RHB"]
+PIN_HALF = {"VIN": 1.0, "GND": 1.0}       # the supply pins are 2 um wide
+spine_x = {net: -1.6 - SPINE_PITCH * index for index, net in enumerate(INNER)}
+x = spine_x[INNER[-1]] - 1.0
+for net in PORTS:
+    x -= PIN_HALF.get(net, 0.3) + 1.6
+    spine_x[net] = x
+    x -= PIN_HALF.get(net, 0.3)
+SPINES = INNER + PORTS
+spine_ys = {net: [] for net in SPINES}
+tracks = {}                      # (row, net) -> [y, xmin, xmax]
+
+
+def track_point(row, net, x):
+    entry = tracks[(row, net)]
+    entry[1] = min(entry[1], x)
+    entry[2] = max(entry[2], x)
+
+
+# TRANSISTOR ROWS
+# A group is placed as one run of instances. Every instance is one PCell given as
+# (model, w, l, ng, source, drain, gate, gate side); instances with the same gate and
+# side share one poly bar, contacted at the group's left end (top) or right end (bottom).
+# A dummy has every terminal on the row's rail and its own gate contact, below at the
+# group's left end and above at its right end, where no bar of the group passes.
+def build_row(row, y0, groups, above, below, tap_net, pmos):
+    wmax = max(instance[1] / instance[3] for group in groups for instance in group)
+    for index, net in enumerate(above):
+        tracks[(row, net)] = [y0 + wmax + 1.4 + TRACK_PITCH * index, 1e9, -1e9]
+    for index, net in enumerate(below):
+        tracks[(row, net)] = [y0 - 1.5 - TRACK_PITCH * index, 1e9, -1e9]
+    tap_top = y0 - 1.5 - TRACK_PITCH * len(below) - 0.1 if below else y0 - 1.3
+    tap_y = tap_top - 1.0
+
+    def run_to(net, x, y_from, width):
+        if net == tap_net:
+            rect("Metal1", x - width / 2, y_from, x + width / 2, tap_y + 0.5)
+            return
+        y = tracks[(row, net)][0]
+        rect("Metal1", x - width / 2, y_from, x + width / 2, y)
+        via(x, y, "Metal1", "Metal2")
+        track_point(row, net, x)
+
+    def tie_dummy(cell, x, finger, below):
+        metal = boxes(cell, "Metal1")
+        x0, _, x1, _ = boxes(cell, "GatPoly")[0]
+        xc = x + (x0 + x1) / 2
+        if below:
+            rect("GatPoly", x + x0, y0, x + x1, y0 - 0.85)
+            y = y0 - 0.6
+            block_top = y0 + finger / 2
+        else:
+            rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
+            y = y0 + finger + 0.6
+            block_top = y + 0.155
+        square("Cont", xc, y, 0.08)
+        rect("Metal1", x + metal[0][0], tap_y + 0.5, x + metal[-1][2], block_top)
+
+    x = 0.0
+    for group in groups:
+        group_start = x
+        bars = {}
+        for position, (model, w, l, ng, source, drain, gate, side) in enumerate(group):
+            cell = place(model, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
+            finger = w / ng
+            for index, (x0, _, x1, _) in enumerate(boxes(cell, "Metal1")):
+                run_to(drain if index % 2 else source, x + (x0 + x1) / 2, y0 + finger / 2, x1 - x0)
+            right = x + boxes(cell, "Activ")[0][2]
+            if side == "dummy":
+                tie_dummy(cell, x, finger, position == 0)
+                x = right + GAP_FINGER
+                continue
+            for x0, _, x1, _ in boxes(cell, "GatPoly"):
+                if side == "top":
+                    rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
+                else:
+                    rect("GatPoly", x + x0, y0, x + x1, y0 - 0.85)
+                span = bars.setdefault((gate, side, finger), [1e9, -1e9])
+                span[0] = min(span[0], x + x0)
+                span[1] = max(span[1], x + x1)
+            x = right + GAP_FINGER
+        for (gate, side, finger), (x0, x1) in bars.items():
+            if side == "top":
+                y = y0 + finger + 0.65
+                xc = group_start - 0.5
+                rect("GatPoly", xc - 0.22, y - 0.2, x1, y + 0.2)
+            else:
+                y = y0 - 0.65
+                xc = right + 0.5
+                rect("GatPoly", x0, y - 0.2, xc + 0.22, y + 0.2)
+            track_y = tracks[(row, gate)][0]
+            square("Cont", xc, y, 0.08)
+            square("Metal1", xc, y, 0.155)
+            rect("Metal1", xc - 0.1, y, xc + 0.1, track_y)
+            via(xc, track_y, "Metal1", "Metal2")
+            track_point(row, gate, xc)
+        x = right + GAP_GROUP
+    row_end = x - GAP_GROUP
+
+    # WELLS AND TAPS
+    rect("ThickGateOx", -0.62, y0 - 1.0, row_end + 0.62, y0 + wmax + 1.0)
+    if pmos:
+        place("ntap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
+        rect("NWell", -0.8, tap_y - 0.5, row_end + 0.8, y0 + wmax + 1.0)
+    else:
+        place("ptap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
+    rect("Metal1", spine_x[tap_net] - 0.155, tap_y + 0.03, 0.5, tap_y + 0.97)
+    via(spine_x[tap_net], tap_y + 0.5, "Metal1", "Metal3")
+    spine_ys[tap_net].append(tap_y + 0.5)
+
+    for (track_row, net), (y, xmin, xmax) in tracks.items():
+        if track_row != row:
+            continue
+        if net in spine_x:
+            xmin = spine_x[net]
+            via(xmin, y, "Metal2", "Metal3")
+            spine_ys[net].append(y)
+        rect("Metal2", xmin - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
+    return row_end, tap_y, y0 + wmax + 1.4 + TRACK_PITCH * len(above)
+
+
+def pair(first, second, order):
+    return [first if letter == "A" else second for letter in order]
+
+
+def dummied(fingers, rail):
+    model, w, l = fingers[0][:3]
+    dummy = (model, w / fingers[0][3], l, 1, rail, rail, rail, "dummy")
+    return [dummy] + fingers + [dummy]
+
+
+def groups(device, count):
+    model, w, l, ng = device[:4]
+    return [(model, w / count, l, ng // count) + device[4:]] * count
+
+
+def interleave(first, second, order):
+    first_groups = iter(first)
+    second_groups = iter(second)
+    return [next(first_groups) if letter == "A" else next(second_groups) for letter in order]
+
+
+N = "nmosHV"
+P = "pmosHV"
+ROW_GAP = 3.0
+rows = {}
+row_top = None
+
+
+def stack(row, group_list, above, below, tap_net, pmos):
+    global row_top
+    depth = 2.6 + TRACK_PITCH * len(below) + 0.5 if below else 2.8
+    y0 = 0.0 if row_top is None else row_top + ROW_GAP + depth
+    rows[row] = build_row(row, y0, group_list, above, below, tap_net, pmos)
+    row_top = rows[row][2]
+
+
+# ROW N1: TAIL
+stack("tail", [
+    [(N, 9, 2, 9, "GND", "tail", "IBP", "top")],                          # xtail
+    [(N, 84, 2, 84, "GND", "tail_high", "IBP", "top")],                   # xtail_high
+    [(N, 8, 0.45, 2, "tail_high", "tail", "RH", "top")],                  # xtail_switch
+], ["IBP", "tail", "tail_high", "RH"], [], "GND", False)
+
+# ROW N2: INPUT PAIR AND CASCODES
+# Four-finger groups in ABBAABBAABBA. The reference gates are contacted above, the FB gates below.
+input_ref = (N, 120, 1, 24, "tail", "drain_ref", "vref_soft", "top")
+input_fb = (N, 120, 1, 24, "tail", "drain_fb", "FB", "bottom")
+stack("input", [
+    dummied(interleave(groups(input_ref, 6), groups(input_fb, 6), "ABBAABBAABBA"), "GND"),
+    dummied([(N, 12, 0.5, 3, "drain_ref", "fold_ref", "input_casc", "top"),   # xinput_casc_ref
+             (N, 12, 0.5, 3, "drain_fb", "fold_fb", "input_casc", "top")],    # xinput_casc_fb
+            "GND"),
+], ["tail", "drain_ref", "drain_fb", "vref_soft", "input_casc", "fold_ref", "fold_fb"], ["FB"],
+    "GND", False)
+
+# ROW N3: OUTPUT MIRROR
+stack("mirror", [
+    dummied([(N, 2, 0.5, 1, "mirror_low_ref", "mirror", "casc_n", "top"),     # xmirror_casc_ref
+             (N, 2, 0.5, 1, "mirror_low_fb", "EAO", "casc_n", "top")], "GND"),  # xmirror_casc_fb
+    dummied([(N, 0.3, 2.5, 1, "GND", "mirror_low_ref", "mirror", "top"),      # xmirror_ref
+             (N, 0.3, 2.5, 1, "GND", "mirror_low_fb", "mirror", "top")], "GND"),  # xmirror_fb
+    dummied([(N, 1.2, 2.5, 4, "GND", "mirror_high_ref", "mirror", "top"),     # xmirror_ref_high
+             (N, 1.2, 2.5, 4, "GND", "mirror_high_fb", "mirror", "top")], "GND"),  # xmirror_fb_high
+    dummied([(N, 1, 0.45, 1, "mirror_high_ref", "mirror_low_ref", "RH", "top"),  # xmirror_ref_switch
+             (N, 1, 0.45, 1, "mirror_high_fb", "mirror_low_fb", "RH", "top")], "GND"),  # xmirror_fb_switch
+], ["casc_n", "mirror", "RH", "mirror_low_ref", "mirror_low_fb", "mirror_high_ref",
+    "mirror_high_fb", "EAO"], [], "GND", False)
+
+# ROW N4: NMOS BIAS
+stack("nbias", [
+    [(N, 4, 2, 4, "GND", "IBP", "IBP", "top")],                           # xdiode_n
+    [(N, 1, 2, 1, "GND", "casc_p", "IBP", "top")],                        # xcasc_p_sink
+    [(N, 0.3, 10, 1, "GND", "casc_n", "casc_n", "top")],                  # xcasc_n_diode
+    [(N, 0.3, 2, 1, "input_casc_low", "input_casc", "input_casc", "top")],  # xinput_casc_diode
+    [(N, 6, 1, 1, "GND", "balance", "balance", "top")],                   # xbal_diode
+    [(N, 0.3, 8, 1, "GND", "range_gate", "range_gate", "top")],           # xrange_clamp
+    [(N, 1, 0.45, 1, "GND", "range_gate", "RH", "top")],                  # xrange_pull
+], ["IBP", "casc_p", "casc_n", "input_casc", "input_casc_low", "balance", "range_gate", "RH"], [],
+    "GND", False)
+
+# ROWS P1 TO P3: OWN WELLS
+# Each folding cascode sits in a well on its own source, and the gain switch in one on the
+# balance reference, so each gets a row of its own.
+stack("casc_ref", [
+    dummied([(P, 4, 0.5, 1, "fold_ref", "mirror", "casc_p", "top")], "fold_ref"),  # xcasc_ref
+], ["casc_p", "mirror"], [], "fold_ref", True)
+stack("casc_fb", [
+    dummied([(P, 4, 0.5, 1, "fold_fb", "EAO", "casc_p", "top")], "fold_fb"),  # xcasc_fb
+], ["casc_p", "EAO"], [], "fold_fb", True)
+stack("gain_switch", [
+    [(P, 10, 0.45, 2, "balance", "gain_mid", "range_gate", "top")],       # xgain_switch
+], ["range_gate", "gain_mid"], [], "balance", True)
+
+# ROW P4: PMOS BIAS
+stack("pbias", [
+    [(P, 8, 2, 4, "VIN", "IBN", "IBN", "top")],                           # xdiode_p
+    [(P, 0.5, 4, 1, "VIN", "casc_p", "casc_p", "top")],                   # xcasc_p_diode
+    [(P, 2, 2, 1, "VIN", "casc_n_top", "IBN", "top")],                    # xcasc_n_src
+    [(P, 2, 0.5, 1, "casc_n_top", "casc_n", "casc_p", "top")],            # xcasc_n_cas
+    [(P, 2, 2, 1, "VIN", "input_casc", "IBN", "top")],                    # xinput_casc_src
+    [(P, 0.3, 0.45, 1, "vref_soft", "GND", "VIN", "top")],                # xsoft_clear
+    [(P, 8, 2, 4, "VIN", "bal_top", "IBN", "top")],                       # xbal_src
+    [(P, 4, 0.5, 1, "bal_top", "balance", "casc_p", "top")],              # xbal_cas
+    [(P, 2, 2, 1, "VIN", "range_top", "IBN", "top")],                     # xrange_src
+    [(P, 2, 0.5, 1, "range_top", "range_gate", "casc_p", "top")],         # xrange_cas
+], ["IBN", "casc_p", "casc_n_top", "casc_n", "input_casc", "GND", "VIN", "vref_soft", "bal_top",
+    "balance", "range_top", "range_gate"], [], "VIN", True)
+
+# ROWS P5 AND P6: FOLDING SOURCES
+# The high-range sources are five-finger groups over two rows, ABBAABBAAB above BAABBAABBA,
+# which puts both centroids at the middle of the pair of rows.
+fold_ref = (P, 12, 2, 6, "VIN", "fold_ref", "IBN", "top")
+fold_fb = (P, 12, 2, 6, "VIN", "fold_fb", "IBN", "top")
+fold_ref_high = (P, 100, 2, 50, "VIN", "fold_ref_high", "IBN", "top")
+fold_fb_high = (P, 100, 2, 50, "VIN", "fold_fb_high", "IBN", "top")
+stack("fold_low", [
+    dummied(interleave(groups(fold_ref_high, 10)[:5], groups(fold_fb_high, 10)[:5], "BAABBAABBA"), "VIN"),
+    dummied([(P, 16, 0.45, 4, "fold_ref_high", "fold_ref", "RHB", "top"),   # xfold_ref_switch
+             (P, 16, 0.45, 4, "fold_fb_high", "fold_fb", "RHB", "top")], "VIN"),  # xfold_fb_switch
+], ["IBN", "fold_ref_high", "fold_fb_high", "fold_ref", "fold_fb", "RHB"], [], "VIN", True)
+stack("fold_high", [
+    dummied(interleave(groups(fold_ref, 2), groups(fold_fb, 2), "ABBA"), "VIN"),
+    dummied(interleave(groups(fold_ref_high, 10)[5:], groups(fold_fb_high, 10)[5:], "ABBAABBAAB"), "VIN"),
+], ["IBN", "fold_ref", "fold_fb", "fold_ref_high", "fold_fb_high"], [], "VIN", True)
+
+# SOFT-START CAPACITORS
+# Six 63 um plates in three columns and two lines, under one top plate.
+CAP_PITCH = 64.2
+cap_y = rows["tail"][1] - ROW_GAP - 2 * CAP_PITCH
+for column in range(3):
+    for line in range(2):
+        place("cmim", CAP_PITCH * column, cap_y + CAP_PITCH * line, w="63u", l="63u")
+# The top plate meets the PCell plates edge to edge, because an inset leaves notches under TM1.b.
+rect("TopMetal1", 0, cap_y, 2 * CAP_PITCH + 63.0, cap_y + CAP_PITCH + 63.0)
+
+rect("Metal5", spine_x["GND"] - 0.5, cap_y + 2.0, 0, cap_y + 3.0)
+via(spine_x["GND"], cap_y + 2.5, "Metal3", "Metal5")
+spine_ys["GND"].append(cap_y + 2.5)
+
+soft_y = cap_y + 110.0
+rect("TopMetal1", spine_x["vref_soft"] - 1.0, soft_y - 1.1, 1.0, soft_y + 1.1)
+square("TopVia1", spine_x["vref_soft"], soft_y, 0.21)
+square("Metal5", spine_x["vref_soft"], soft_y, 0.5)
+via(spine_x["vref_soft"], soft_y, "Metal3", "Metal5")
+spine_ys["vref_soft"].append(soft_y)
+
+# DROPS TO THE SPINES
+# Every resistor end and small capacitor plate drops on Metal2 to its own track below the
+# capacitors. Drops further right take lower tracks, so no drop crosses a track.
+drops = []
+
+
+def drop(net, x, y):
+    drops.append((x, y, net))
+
+
+# RESISTORS
+# An odd number of bends puts both ends at the bottom. The stripe length takes off about
+# 1.14 um for each bend, which the bend itself adds.
+RESISTORS = [
+    ("rhigh", 246, 3, "VREF", "vref_soft"),               # xsoft_res
+    ("rppd", 1000, 15, "input_casc_low", "tail"),         # xinput_casc_res
+    ("rppd", 190, 3, "EAO", "gain_mid"),                  # xgain
+    ("rppd", 1483, 23, "gain_mid", "balance"),            # xgain_low
+]
+res_x = 3 * CAP_PITCH + 2.0
+res_y = cap_y + 1.0
+for model, length, bends, first, second in RESISTORS:
+    stripe = round((length - 1.14 * bends) / (bends + 1), 2)
+    resistor = place(model, res_x, res_y, w="0.5u", l=f"{stripe:.3f}u", b=bends, ps="0.18u")
+    ends = boxes(resistor, "Metal1")
+    for net, (x0, y0, x1, y1) in zip((first, second), (ends[0], ends[-1])):
+        end_x = res_x + (x0 + x1) / 2
+        end_y = res_y + (y0 + y1) / 2
+        via(end_x, end_y, "Metal1", "Metal2")
+        drop(net, end_x, end_y)
+    res_x += resistor.bbox().right / 1000 + 2.5
+
+# ONE-PICOFARAD CAPACITORS
+SMALL_CAPS = [("IBN", "VIN"), ("input_casc", "GND")]     # xibn_bypass, xinput_casc_cap
+for index, (top_net, bottom_net) in enumerate(SMALL_CAPS):
+    x = res_x + 1.0
+    y = cap_y + 2.0 + 40.0 * index
+    place("cmim", x, y, w="26u", l="26u")
+    bottom_x = x + 28.0 + 4.0 * index
+    top_x = bottom_x + 2.0
+    rect("Metal5", x + 25.0, y + 4.0, bottom_x + 0.5, y + 5.0)
+    via(bottom_x, y + 4.5, "Metal2", "Metal5")
+    drop(bottom_net, bottom_x, y + 4.5)
+    rect("TopMetal1", x + 24.0, y + 19.9, top_x + 1.0, y + 22.1)
+    square("TopVia1", top_x, y + 21.0, 0.21)
+    square("Metal5", top_x, y + 21.0, 0.5)
+    via(top_x, y + 21.0, "Metal2", "Metal5")
+    drop(top_net, top_x, y + 21.0)
+
+for index, (x, y, net) in enumerate(sorted(drops)):
+    track_y = cap_y - 2.0 - 0.7 * index
+    rect("Metal2", x - 0.11, track_y, x + 0.11, y)
+    rect("Metal2", spine_x[net] - 0.155, track_y - 0.11, x + 0.11, track_y + 0.11)
+    via(spine_x[net], track_y, "Metal2", "Metal3")
+    spine_ys[net].append(track_y)
+
+# SPINES AND PINS
+# Port spines run up to the top edge and end in their pins there.
+y_top = row_top + 1.0
+for net, ys in spine_ys.items():
+    x = spine_x[net]
+    rect("Metal3", x - 0.11, min(ys), x + 0.11, y_top if net in PORTS else max(ys))
+for net in PORTS:
+    x = spine_x[net]
+    half = PIN_HALF.get(net, 0.3)
+    length = max(2 * half, 1.0)
+    rect("Metal3", x - half, y_top - length, x + half, y_top)
+    rect("Metal3.pin", x - half, y_top - length, x + half, y_top)
+    top.shapes(layer["Metal3.text"]).insert(db.Text(net, db.Trans(db.Point(um(x), um(y_top - length / 2)))))
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+layout.write(os.path.join(root, "build", "gds", "ldo_ea.gds"))
