@@ -56,10 +56,13 @@ def boxes(cell, name):
 
 # NETS ON SPINES
 # Inner nets run on vertical Metal3 spines left of the rows. The ports sit further out on a
-# wider pitch, because their spines end in the pins on the top edge.
-INNER = ["casc_p", "casc_n", "input_casc", "input_casc_low", "tail", "vref_soft", "fold_ref",
-         "fold_fb", "fold_ref_high", "fold_fb_high", "mirror", "balance", "gain_mid", "range_gate"]
-PORTS = ["VIN", "GND", "VREF", "FB", "EAO", "IBN", "IBP", "RH", "RHB"]
+# wider pitch, because their spines end in the pins on the top edge. Nets that follow VIN
+# are kept together on the VIN side, and the GND spine separates them from EAO, FB and VREF.
+# The two fold nets carry the full VIN ripple, so each has the same kind of neighbour on
+# every spine and track. A few femtofarads more on one side shows up at EAO.
+INNER = ["balance", "gain_mid", "range_gate", "vref_soft", "tail", "mirror", "input_casc",
+         "input_casc_low", "casc_n", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "casc_p"]
+PORTS = ["VIN", "IBN", "RHB", "RH", "GND", "VREF", "FB", "EAO", "IBP"]
 PIN_HALF = {"VIN": 1.0, "GND": 1.0}       # the supply pins are 2 um wide
 spine_x = {net: -1.6 - SPINE_PITCH * index for index, net in enumerate(INNER)}
 x = spine_x[INNER[-1]] - 1.0
@@ -232,7 +235,7 @@ stack("input", [
     dummied([(N, 12, 0.5, 3, "drain_ref", "fold_ref", "input_casc", "top"),   # xinput_casc_ref
              (N, 12, 0.5, 3, "drain_fb", "fold_fb", "input_casc", "top")],    # xinput_casc_fb
             "GND"),
-], ["tail", "drain_ref", "drain_fb", "vref_soft", "input_casc", "fold_ref", "fold_fb"], ["FB"],
+], ["tail", "drain_ref", "fold_ref", "input_casc", "fold_fb", "drain_fb", "vref_soft"], ["FB"],
     "GND", False)
 
 # ROW N3: OUTPUT MIRROR
@@ -285,8 +288,8 @@ stack("pbias", [
     [(P, 4, 0.5, 1, "bal_top", "balance", "casc_p", "top")],              # xbal_cas
     [(P, 2, 2, 1, "VIN", "range_top", "IBN", "top")],                     # xrange_src
     [(P, 2, 0.5, 1, "range_top", "range_gate", "casc_p", "top")],         # xrange_cas
-], ["IBN", "casc_p", "casc_n_top", "casc_n", "input_casc", "GND", "VIN", "vref_soft", "bal_top",
-    "balance", "range_top", "range_gate"], [], "VIN", True)
+], ["VIN", "IBN", "casc_p", "casc_n_top", "casc_n", "input_casc", "range_top", "range_gate", "GND",
+    "vref_soft", "bal_top", "balance"], [], "VIN", True)
 
 # ROWS P5 AND P6: FOLDING SOURCES
 # The high-range sources are five-finger groups over two rows, ABBAABBAAB above BAABBAABBA,
@@ -375,12 +378,18 @@ for index, (top_net, bottom_net) in enumerate(SMALL_CAPS):
     via(top_x, y + 21.0, "Metal2", "Metal5")
     drop(top_net, top_x, y + 21.0)
 
+# A GND line runs between every two tracks, because the tracks share a long run under the
+# capacitors and VIN, IBN and EAO would otherwise couple side by side.
 for index, (x, y, net) in enumerate(sorted(drops)):
-    track_y = cap_y - 2.0 - 0.7 * index
+    track_y = cap_y - 2.0 - 1.4 * index
     rect("Metal2", x - 0.11, track_y, x + 0.11, y)
     rect("Metal2", spine_x[net] - 0.155, track_y - 0.11, x + 0.11, track_y + 0.11)
     via(spine_x[net], track_y, "Metal2", "Metal3")
     spine_ys[net].append(track_y)
+    shield_y = track_y - 0.7
+    rect("Metal2", spine_x["GND"] - 0.155, shield_y - 0.11, x + 0.11, shield_y + 0.11)
+    via(spine_x["GND"], shield_y, "Metal2", "Metal3")
+    spine_ys["GND"].append(shield_y)
 
 # SPINES AND PINS
 # Port spines run up to the top edge and end in their pins there.
