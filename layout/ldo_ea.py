@@ -378,18 +378,23 @@ for index, (top_net, bottom_net) in enumerate(SMALL_CAPS):
     via(top_x, y + 21.0, "Metal2", "Metal5")
     drop(top_net, top_x, y + 21.0)
 
-# A GND line runs between every two tracks, because the tracks share a long run under the
-# capacitors and VIN, IBN and EAO would otherwise couple side by side.
-for index, (x, y, net) in enumerate(sorted(drops)):
+# A shield line runs between every two tracks, because the tracks share a long run under the
+# capacitors and VIN, IBN and EAO would otherwise couple side by side. The lines beside IBN are
+# on VIN. IBN must follow VIN, and a GND line beside it pulled it back enough to put ripple
+# on the balance reference.
+ordered = sorted(drops)
+for index, (x, y, net) in enumerate(ordered):
     track_y = cap_y - 2.0 - 1.4 * index
     rect("Metal2", x - 0.11, track_y, x + 0.11, y)
     rect("Metal2", spine_x[net] - 0.155, track_y - 0.11, x + 0.11, track_y + 0.11)
     via(spine_x[net], track_y, "Metal2", "Metal3")
     spine_ys[net].append(track_y)
     shield_y = track_y - 0.7
-    rect("Metal2", spine_x["GND"] - 0.155, shield_y - 0.11, x + 0.11, shield_y + 0.11)
-    via(spine_x["GND"], shield_y, "Metal2", "Metal3")
-    spine_ys["GND"].append(shield_y)
+    below = ordered[index + 1][2] if index + 1 < len(ordered) else None
+    shield = "VIN" if "IBN" in (net, below) else "GND"
+    rect("Metal2", spine_x[shield] - 0.155, shield_y - 0.11, x + 0.11, shield_y + 0.11)
+    via(spine_x[shield], shield_y, "Metal2", "Metal3")
+    spine_ys[shield].append(shield_y)
 
 # SPINES AND PINS
 # Port spines run up to the top edge and end in their pins there.
