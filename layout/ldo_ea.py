@@ -239,6 +239,8 @@ stack("input", [
     "GND", False)
 
 # ROW N3: OUTPUT MIRROR
+# RH follows VIN in the high range. Its track lies between the two low mirror nodes so that
+# both take the same share of it.
 stack("mirror", [
     dummied([(N, 2, 0.5, 1, "mirror_low_ref", "mirror", "casc_n", "top"),     # xmirror_casc_ref
              (N, 2, 0.5, 1, "mirror_low_fb", "EAO", "casc_n", "top")], "GND"),  # xmirror_casc_fb
@@ -248,7 +250,7 @@ stack("mirror", [
              (N, 1.2, 2.5, 4, "GND", "mirror_high_fb", "mirror", "top")], "GND"),  # xmirror_fb_high
     dummied([(N, 1, 0.45, 1, "mirror_high_ref", "mirror_low_ref", "RH", "top"),  # xmirror_ref_switch
              (N, 1, 0.45, 1, "mirror_high_fb", "mirror_low_fb", "RH", "top")], "GND"),  # xmirror_fb_switch
-], ["casc_n", "mirror", "RH", "mirror_low_ref", "mirror_low_fb", "mirror_high_ref",
+], ["casc_n", "mirror", "mirror_low_ref", "RH", "mirror_low_fb", "mirror_high_ref",
     "mirror_high_fb", "EAO"], [], "GND", False)
 
 # ROW N4: NMOS BIAS
@@ -260,7 +262,7 @@ stack("nbias", [
     [(N, 6, 1, 1, "GND", "balance", "balance", "top")],                   # xbal_diode
     [(N, 0.3, 8, 1, "GND", "range_gate", "range_gate", "top")],           # xrange_clamp
     [(N, 1, 0.45, 1, "GND", "range_gate", "RH", "top")],                  # xrange_pull
-], ["IBP", "casc_p", "casc_n", "input_casc", "input_casc_low", "balance", "range_gate", "RH"], [],
+], ["RH", "IBP", "casc_p", "casc_n", "input_casc", "input_casc_low", "balance", "range_gate"], [],
     "GND", False)
 
 # ROWS P1 TO P3: OWN WELLS
