@@ -42,7 +42,7 @@ build/gds/%.gds: layout/%.py
 # The pass array's extraction with its parallel fingers merged, simulated in the regulator
 extracted: build/extracted/ldo_pass.merged.spice
 
-build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds scripts/merge_fingers.py
+build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds cells/ldo_pass.sp scripts/merge_fingers.py
 	signoff extract signoff/ldo_pass.toml ldo_pass
 	python3 scripts/merge_fingers.py build/extracted/ldo_pass.spice cells/ldo_pass.sp $@
 
