@@ -46,6 +46,12 @@ build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds cells/ldo_pass.sp 
 	signoff extract signoff/ldo_pass.toml ldo_pass
 	python3 scripts/merge_fingers.py build/extracted/ldo_pass.spice cells/ldo_pass.sp $@
 
+# The drawn macro's schematic: every block and the core with its wire estimates left out
+build/lvs/bodvane_ldo.sp: cells/bodvane_ldo.sp cells/bodvane_core.sp $(wildcard cells/ldo_*.sp)
+	mkdir -p build/lvs
+	{ echo "* Written by make from cells/: the blocks, the core without cparasitic wire estimates, the macro"; \
+	  cat $(filter cells/ldo_%,$^); grep -v cparasitic cells/bodvane_core.sp; cat cells/bodvane_ldo.sp; } > $@
+
 # Layout pictures for doc/
 pictures: gds
 	@set -e; for script in layout/*_png.py; do $(KLAYOUT) $$script; done

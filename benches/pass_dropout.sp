@@ -6,7 +6,7 @@ vvinf vinf 0 {vdd}
 vg g 0 0.35
 vx vx 0 0.35
 
-xdut vin vinf g vout vx xd ldo_pass
+xdut vin vinf g vout vx xd 0 ldo_pass
 
 * LOAD
 * The replica's drain returns to VOUT through vxd, so the load current is the sum of both devices.

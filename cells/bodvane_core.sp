@@ -3,7 +3,7 @@
 xbias VIN GND IBIAS RANGE RH RHB ibn_ea ibp_ea ibn_drv ibp_drv ibn_ff ibp_ff ldo_bias
 xea VIN GND VREF FBEA eao ibn_ea ibp_ea RH RHB ldo_ea
 xdriver VIN VINF GND eao g VXGATE ibn_drv ibp_drv RH RHB ldo_driver
-xpass VIN VINF g VOUT VXGATE xd ldo_pass
+xpass VIN VINF g VOUT VXGATE xd GND ldo_pass
 xdivider VOUT FBDIV GND RHB ldo_divider
 xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff FFRH FFRHB ldo_ffamp
 

@@ -5,15 +5,16 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # PLAN
-# The finger pitch is the PCell's. Every row holds 80 MP fingers, a 4-finger slot, then 80 more.
-# The slot of REPLICA_ROW holds MR between two dummies, the other slots hold dummies on VIN.
+# The finger pitch is the PCell's. Every row holds 80 MP fingers, a 5-finger slot, then 80 more.
+# The two middle rows each hold one MR finger in the middle of the slot with two dummies on either
+# side, so MR's centroid is MP's. The other slots hold dummies on VIN.
 PITCH = 0.78
 FINGER = 7.0
 ROWS = 10
 ROW_PITCH = 9.2
 HALF = 80
-SLOT = 4
-REPLICA_ROW = 5
+SLOT = 5
+REPLICA_ROWS = (4, 5)
 SLOT_START = HALF + 1
 RIGHT_START = SLOT_START + SLOT + 1
 COLUMNS = RIGHT_START + HALF + 1
@@ -73,13 +74,13 @@ half_cell, slot_cell = pmos(HALF), pmos(SLOT)
 
 def column_nets(row):
     nets = ["VIN" if k % 2 == 0 else "VOUT" for k in range(HALF + 1)]
-    nets += ["VINF", "VINF", "XD", "VINF", "VINF"] if row == REPLICA_ROW else ["VIN"] * (SLOT + 1)
+    nets += ["VINF"] * 3 + ["XD"] * 3 if row in REPLICA_ROWS else ["VIN"] * (SLOT + 1)
     return nets + ["VIN" if k % 2 == 0 else "VOUT" for k in range(HALF + 1)]
 
 
 left_gates = range(0, HALF)
 right_gates = range(RIGHT_START, RIGHT_START + HALF)
-replica_gates = range(SLOT_START + 1, SLOT_START + 3)
+replica_gates = range(SLOT_START + 2, SLOT_START + 3)
 cut = (column_x(SLOT_START) - 0.75, column_x(SLOT_START + SLOT) + 0.75)  # ntap gap under the replica's dummy ties
 
 
@@ -92,7 +93,8 @@ def gate_bar(y0, gates):
         box("Cont", x + 0.12, y0 + 7.52, x + 0.28, y0 + 7.68)
         box("Via1", x + 0.105, y0 + 7.505, x + 0.295, y0 + 7.695)
     box("GatPoly", first, y0 + 7.4, last, y0 + 7.8)
-    box("Metal1", first + 0.07, y0 + 7.45, last - 0.07, y0 + 7.75)
+    low, high = (7.45, 7.75) if len(gates) > 1 else (7.4, 7.8)  # a lone contact meets the Metal1 area
+    box("Metal1", first + 0.07, y0 + low, last - 0.07, y0 + high)
     return first, last
 
 
@@ -108,7 +110,7 @@ def dummy_tie(y0, index, bottom):
 
 for row in range(ROWS):
     y0 = row * ROW_PITCH
-    replica = row == REPLICA_ROW
+    replica = row in REPLICA_ROWS
     for start, cell in ((0, half_cell), (SLOT_START, slot_cell), (RIGHT_START, half_cell)):
         top.insert(db.DCellInstArray(cell, db.DTrans(start * PITCH, y0)))
     box("pSD", -0.18, y0 - 0.4, WIDTH + 0.18, y0 + 7.4)
@@ -137,8 +139,8 @@ for row in range(ROWS):
     g_right = gate_bar(y0, right_gates)
     if replica:
         vx = gate_bar(y0, replica_gates)
-        dummy_tie(y0, SLOT_START, -0.36)
-        dummy_tie(y0, SLOT_START + SLOT - 1, -0.36)
+        for index in (0, 1, 3, 4):
+            dummy_tie(y0, SLOT_START + index, -0.36)
     else:
         for index in range(SLOT_START, SLOT_START + SLOT):
             dummy_tie(y0, index, -0.86)
@@ -150,7 +152,7 @@ for row in range(ROWS):
             box("Metal2", -0.2, y1, left_end, y2)
             box("Metal2", right_start, y1, WIDTH + 0.2, y2)
         box("Metal2", column_x(SLOT_START) - 0.2, y0, column_x(SLOT_START + SLOT) + 0.2, y0 + 3.2)
-        box("Metal2", column_x(SLOT_START + 2) - 0.2, y0 + 3.6, column_x(SLOT_START + 2) + 0.2, y0 + 6.95)
+        box("Metal2", column_x(SLOT_START) - 0.2, y0 + 3.6, column_x(SLOT_START + SLOT) + 0.2, y0 + 6.95)
         box("Metal2", -2.1, y0 + 7.4, g_left[1] + 0.2, y0 + 7.8)
         box("Metal2", g_right[0] - 0.2, y0 + 7.4, WIDTH + 2.1, y0 + 7.8)
         box("Metal2", vx[0] - 0.1, y0 + 7.4, MIDDLE + 1.25, y0 + 7.8)
@@ -159,10 +161,42 @@ for row in range(ROWS):
         box("Metal2", -0.2, y0 + 3.6, WIDTH + 0.2, y0 + 6.95)
         box("Metal2", -2.1, y0 + 7.4, WIDTH + 2.1, y0 + 7.8)
 
-# WELL AND OXIDE
+# WELL, OXIDE AND GUARD RINGS
+# The drain meets 1 uF at the pin, so the array is closed by an n-tap ring on VIN inside the well
+# and a p-tap ring on GND outside it.
 array_top = (ROWS - 1) * ROW_PITCH + 8.0
+N_RING = (-3.0, -3.0, WIDTH + 3.0, array_top + 1.6)
+WELL = (N_RING[0] - 0.62, N_RING[1] - 0.62, N_RING[2] + 0.62, N_RING[3] + 0.62)
+P_RING = (WELL[0] - 2.0, WELL[1] - 2.0, WELL[2] + 2.0, WELL[3] + 2.0)
 for name in ("NWell", "ThickGateOx"):
-    box(name, -1.0, -1.9, WIDTH + 1.0, array_top)
+    box(name, *WELL)
+
+
+def ring(x1, y1, x2, y2, width=1.0):
+    """Activ and Metal1 band of the given outer edge, contacted along its length."""
+    bands = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
+    for bx1, by1, bx2, by2 in bands:
+        box("Activ", bx1, by1, bx2, by2)
+        box("Metal1", bx1, by1, bx2, by2)
+        along_x = bx2 - bx1 > by2 - by1
+        length = (bx2 - bx1) if along_x else (by2 - by1)
+        count = int((length - 0.56) / 0.52) + 1
+        offset = (length - (count - 1) * 0.52 - 0.16) / 2
+        for n in range(count):
+            if along_x:
+                x, y = bx1 + offset + n * 0.52, (by1 + by2) / 2 - 0.08
+            else:
+                x, y = (bx1 + bx2) / 2 - 0.08, by1 + offset + n * 0.52
+            box("Cont", x, y, x + 0.16, y + 0.16)
+
+
+ring(*N_RING)
+ring(*P_RING)
+box("pSD", P_RING[0] - 0.1, P_RING[1] - 0.1, P_RING[2] + 0.1, P_RING[1] + 1.1)
+box("pSD", P_RING[0] - 0.1, P_RING[3] - 1.1, P_RING[2] + 0.1, P_RING[3] + 0.1)
+box("pSD", P_RING[0] - 0.1, P_RING[1] + 0.9, P_RING[0] + 1.1, P_RING[3] - 0.9)
+box("pSD", P_RING[2] - 1.1, P_RING[1] + 0.9, P_RING[2] + 0.1, P_RING[3] - 0.9)
 
 # METAL3 AND METAL4 STRAPS
 # Twelve straps each side of the middle channel, VIN and VOUT in turn. A strap on Metal4 ends
@@ -188,6 +222,10 @@ for net, x1, x2 in straps:
         y1, y2 = (y0 - 0.86, y0 + 3.2) if net == "VIN" else (y0 + 3.6, y0 + 6.95)
         for name in ("Via2", "Via3"):
             via_array(name, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    if net == "VIN":
+        box("Metal2", x1, N_RING[1], x2, N_RING[1] + 1.0)
+        for name in ("Via1", "Via2"):
+            via_array(name, x1 + 0.1, N_RING[1] + 0.1, x2 - 0.1, N_RING[1] + 0.9)
 
 # BUS BARS
 # VIN leaves at the bottom and VOUT at the top, each on Metal4, Metal5 and TopMetal1 together.
@@ -197,25 +235,40 @@ for y1, y2 in (BOTTOM_BAR, TOP_BAR):
     via_array("Via4", -0.4, y1 + 0.1, WIDTH + 0.4, y2 - 0.1)
     via_array("TopVia1", -0.08, y1 + 0.42, WIDTH + 0.08, y2 - 0.42, space=0.42, size=0.42)
 
-# GATE AND REPLICA LINES
-PIN_BOTTOM = BOTTOM_BAR[0] - 3.0
-replica_y = REPLICA_ROW * ROW_PITCH
+# GATE, REPLICA AND GROUND LINES
+# Every signal leaves at the top, past the VOUT bar, on Metal3. XD and VX run up the middle
+# channel between the strap sets, under VOUT rather than VIN.
+PIN_TOP = TOP_BAR[1] + 3.0
 for x in (-1.5, WIDTH + 1.5):
-    box("Metal3", x - 0.3, PIN_BOTTOM, x + 0.3, last_row + 7.8)
+    box("Metal3", x - 0.3, 7.0, x + 0.3, PIN_TOP)
     for row in range(ROWS):
         y = row * ROW_PITCH + 7.6
         box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 lines = {"VINF": (MIDDLE - 0.9, LOWER), "XD": (MIDDLE, UPPER), "VX": (MIDDLE + 0.9, (7.5, 7.7))}
 for net, (x, (low, high)) in lines.items():
-    box("Metal3", x - 0.2, PIN_BOTTOM, x + 0.2, replica_y + high + 0.1)
-    via_array("Via2", x - 0.095, replica_y + low, x + 0.095, replica_y + high, space=0.22)
+    box("Metal3", x - 0.2, REPLICA_ROWS[0] * ROW_PITCH + low - 0.1, x + 0.2, PIN_TOP)
+    for row in REPLICA_ROWS:
+        y0 = row * ROW_PITCH
+        via_array("Via2", x - 0.095, y0 + low, x + 0.095, y0 + high, space=0.22)
+ground_x = P_RING[0] + 0.5
+box("Metal3", ground_x - 0.3, P_RING[3] - 1.0, ground_x + 0.3, PIN_TOP)
+box("Metal2", ground_x - 0.3, P_RING[3] - 1.0, ground_x + 0.3, P_RING[3])
+for y in (P_RING[3] - 0.75, P_RING[3] - 0.25):
+    for name in ("Via1", "Via2"):
+        box(name, ground_x - 0.095, y - 0.095, ground_x + 0.095, y + 0.095)
 
-# PORT LABELS
-labels = {"G": (30, -1.5, PIN_BOTTOM + 0.5), "VINF": (30, lines["VINF"][0], PIN_BOTTOM + 0.5),
-          "XD": (30, lines["XD"][0], PIN_BOTTOM + 0.5), "VX": (30, lines["VX"][0], PIN_BOTTOM + 0.5),
-          "VIN": (126, MIDDLE, sum(BOTTOM_BAR) / 2), "VOUT": (126, MIDDLE, sum(TOP_BAR) / 2)}
-for text, (number, x, y) in labels.items():
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
+# PINS
+PIN = {"Metal3": (30, 2), "TopMetal1": (126, 2)}
+pins = {"G": ("Metal3", -1.5, 0.3), "VINF": ("Metal3", lines["VINF"][0], 0.2),
+        "XD": ("Metal3", lines["XD"][0], 0.2), "VX": ("Metal3", lines["VX"][0], 0.2),
+        "GND": ("Metal3", ground_x, 0.3)}
+for text, (name, x, half) in pins.items():
+    pin_layer = layout.layer(*PIN[name])
+    top.shapes(pin_layer).insert(db.DBox(x - half, PIN_TOP - 1.0, x + half, PIN_TOP))
+    top.shapes(layout.layer(PIN[name][0], 25)).insert(db.DText(text, x, PIN_TOP - 0.5))
+for text, (y1, y2) in (("VIN", BOTTOM_BAR), ("VOUT", TOP_BAR)):
+    top.shapes(layout.layer(*PIN["TopMetal1"])).insert(db.DBox(-0.5, y1, WIDTH + 0.5, y2))
+    top.shapes(layout.layer(126, 25)).insert(db.DText(text, MIDDLE, (y1 + y2) / 2))
 
 os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
 options = db.SaveLayoutOptions()
