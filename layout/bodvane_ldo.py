@@ -206,7 +206,7 @@ box("TopMetal2", drop[0], vin_bar[0], drop[1], vin_strap[1])
 box("TopMetal1", pass_frame.right - 10.0, vin_bar[0], drop[1], vin_bar[1])
 cut_array("TopVia2", drop[0] + 0.6, vin_bar[0] + 0.6, drop[1] - 0.6, vin_bar[1] - 0.6, 0.9, 1.06)
 
-pad = (pass_frame.left + 5.72, pass_frame.left + 5.72 + 130.56)
+pad = (pass_frame.left + 5.72, pass_frame.right - 5.72)
 box("TopMetal2", pad[0], vout_bar[0], pad[1], vout_bar[1])
 cut_array("TopVia2", pad[0] + 0.6, vout_bar[0] + 0.6, pad[1] - 0.6, vout_bar[1] - 0.6, 0.9, 1.06)
 

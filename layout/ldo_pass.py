@@ -10,11 +10,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # side, so MR's centroid is MP's. The other slots hold dummies on VIN.
 PITCH = 0.78
 FINGER = 7.0
-ROWS = 10
+ROWS = 5
 ROW_PITCH = 9.2
-HALF = 80
-SLOT = 5
-REPLICA_ROWS = (4, 5)
+HALF = 160
+SLOT = 6
+REPLICA_ROWS = (2,)
 SLOT_START = HALF + 1
 RIGHT_START = SLOT_START + SLOT + 1
 COLUMNS = RIGHT_START + HALF + 1
@@ -74,13 +74,13 @@ half_cell, slot_cell = pmos(HALF), pmos(SLOT)
 
 def column_nets(row):
     nets = ["VIN" if k % 2 == 0 else "VOUT" for k in range(HALF + 1)]
-    nets += ["VINF"] * 3 + ["XD"] * 3 if row in REPLICA_ROWS else ["VIN"] * (SLOT + 1)
+    nets += ["VINF"] * 3 + ["XD"] + ["VINF"] * 3 if row in REPLICA_ROWS else ["VIN"] * (SLOT + 1)
     return nets + ["VIN" if k % 2 == 0 else "VOUT" for k in range(HALF + 1)]
 
 
 left_gates = range(0, HALF)
 right_gates = range(RIGHT_START, RIGHT_START + HALF)
-replica_gates = range(SLOT_START + 2, SLOT_START + 3)
+replica_gates = range(SLOT_START + 2, SLOT_START + 4)
 cut = (column_x(SLOT_START) - 0.75, column_x(SLOT_START + SLOT) + 0.75)  # ntap gap under the replica's dummy ties
 
 
@@ -139,7 +139,7 @@ for row in range(ROWS):
     g_right = gate_bar(y0, right_gates)
     if replica:
         vx = gate_bar(y0, replica_gates)
-        for index in (0, 1, 3, 4):
+        for index in (0, 1, 4, 5):
             dummy_tie(y0, SLOT_START + index, -0.36)
     else:
         for index in range(SLOT_START, SLOT_START + SLOT):
@@ -205,7 +205,7 @@ BOTTOM_BAR = (-10.0, -2.5)
 TOP_BAR = (array_top + 0.5, array_top + 8.0)
 last_row = (ROWS - 1) * ROW_PITCH
 straps = []
-for index in range(12):
+for index in range(24):
     net = "VIN" if index % 2 == 0 else "VOUT"
     x = 5.2 * index
     straps += [(net, x, x + 4.0), (net, WIDTH - x - 4.0, WIDTH - x)]
