@@ -62,6 +62,8 @@ def boxes(cell, name):
 # ROW CONTENTS
 # Every instance is one PCell given as (model, w, l, ng, source, drain, gate, gate side).
 # Mirror fingers are single PCells, so a matched group interleaves its devices finger by finger.
+# In rows B and C the tracks of nets that follow VIN are grouped at one end, away from ibias_ea
+# and the outputs, because side by side they coupled 9 to 11 fF over the whole row.
 N = "nmosHV"
 P = "pmosHV"
 
@@ -121,8 +123,8 @@ ROWS = [
         [(N, 2, 0.45, 1, "GND", "rb", "RANGE", "top")],             # xlsn
         [(N, 1, 0.45, 1, "GND", "RH", "rb", "top")],                # xi1n
         [(N, 1, 0.45, 1, "GND", "RHB", "RH", "top")],               # xi2n
-    ], ["IBIAS", "pg", "IBN_DRV", "IBN_FF", "ibias_ea", "ne", "nm2", "pcas", "IBN_EA", "pm",
-        "ncas", "RANGE", "rb", "RH", "RHB"],
+    ], ["ibias_ea", "ne", "nm2", "IBIAS", "IBN_DRV", "IBN_FF", "IBN_EA", "ncas",
+        "RANGE", "RH", "RHB", "rb", "pg", "pcas", "pm"],
      ["nm", "np", "nd", "nf", "nes", "nm2s", "npc"]),
 
     # ROW C: SHORT PMOS
@@ -132,7 +134,7 @@ ROWS = [
         [(P, 2, 0.5, 1, "pec", "IBP_EA", "pcas", "top")],           # xpec
         [(P, 1, 0.45, 1, "VIN", "RH", "rb", "top")],                # xi1p
         [(P, 1, 0.45, 1, "VIN", "RHB", "RH", "top")],               # xi2p
-    ], ["pg", "IBP_DRV", "IBP_FF", "pm", "pec", "ncas", "IBP_EA", "pcas", "rb", "RH", "RHB"],
+    ], ["pg", "pm", "pec", "pcas", "rb", "RH", "RHB", "IBP_DRV", "IBP_FF", "IBP_EA", "ncas"],
      ["pp", "pd", "pf", "pms", "pe", "pn"]),
 
     # ROW D: LONG PMOS
@@ -169,12 +171,20 @@ shared = set(PORTS)
 shared |= {net for net, names in rows_of.items() if len(names) > 1}
 shared |= {net for _, _, plate, bottom in CAPS for net in (plate, bottom)}
 shared |= {net for _, _, _, ends in RESISTORS for net in ends}
-inner = sorted(shared - set(PORTS))
+
+# Nets that follow VIN take the slots beside VIN and the logic pins, and ibias_ea lies beside
+# GND. Each output sits between nets of rows A and B, whose spines stop below the outputs'
+# tracks, so the slots beside an output stay empty where it runs.
+INNER = {
+    "VIN": ["pcas", "pcd"], "GND": ["ibias_ea", "ncas"], "IBIAS": ["ncd", "nd"],
+    "RANGE": ["pg", "pm"], "RH": ["pd", "pe"], "RHB": ["pf", "nes"],
+    "IBN_EA": ["nf", "nm"], "IBP_EA": ["nm2s", "np"], "IBN_DRV": ["npc", "pms"],
+    "IBP_DRV": ["pn", "pp"], "IBN_FF": ["rb"], "IBP_FF": [],
+}
+assert sorted(sum(INNER.values(), [])) == sorted(shared - set(PORTS))
 SPINES = []
-for index, port in enumerate(PORTS):
-    SPINES.append(port)
-    SPINES += inner[2 * index:2 * index + 2]
-SPINES += inner[2 * len(PORTS):]
+for port in PORTS:
+    SPINES += [port] + INNER[port]
 
 
 def pin_half(net):
@@ -339,8 +349,21 @@ for name, bends, segment, nets in RESISTORS:
     for net, (x0, y0, x1, y1) in zip(nets, (pads[0], pads[-1])):
         ends.append((res_x + (x0 + x1) / 2, res_y + (y0 + y1) / 2, net))
     res_x += resistor.dbbox().right + 2.0
-for index, (end_x, pad_y, net) in enumerate(sorted(ends)):
-    low_y = caps_bottom - 1.0 - TRACK_PITCH * index
+# A GND line is placed where the ends change from quiet nets to nets that follow VIN, because
+# the ncd and pcd lines otherwise run side by side for about 60 um.
+SUPPLY_SIDE = {"VIN", "pcas", "pcd", "rb"}
+line = 0
+previous = None
+for end_x, pad_y, net in sorted(ends):
+    if previous is not None and (net in SUPPLY_SIDE) != (previous in SUPPLY_SIDE):
+        shield_y = caps_bottom - 1.0 - TRACK_PITCH * line
+        rect("Metal2", spine_x["GND"] - 0.155, shield_y - 0.11, end_x - 0.6, shield_y + 0.11)
+        via(spine_x["GND"], shield_y, "Metal2", "Metal3")
+        spine_ys["GND"].append(shield_y)
+        line += 1
+    previous = net
+    low_y = caps_bottom - 1.0 - TRACK_PITCH * line
+    line += 1
     via(end_x, pad_y, "Metal1", "Metal2")
     rect("Metal2", end_x - 0.11, low_y, end_x + 0.11, pad_y)
     rect("Metal2", spine_x[net] - 0.155, low_y - 0.11, end_x + 0.11, low_y + 0.11)
