@@ -165,16 +165,24 @@ def build_row(row, y0, groups, above, below, tap_net, pmos):
     rect("ThickGateOx", -0.62, y0 - 1.0, row_end + 0.62, y0 + wmax + 1.0)
     if pmos:
         place("ntap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
-        rect("NWell", -0.8, tap_y - 0.5, row_end + 0.8, y0 + wmax + 1.0)
+        well_top = y0 + wmax + 1.0
+        # A VIN well is carried on under the row's tracks, so the fold tracks couple to VIN
+        # rather than to the substrate. Ground load on a fold net puts the ripple on EAO.
+        if tap_net == "VIN":
+            well_top += 0.9 + TRACK_PITCH * len(above)
+        rect("NWell", -0.8, tap_y - 0.5, row_end + 0.8, well_top)
     else:
         place("ptap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
     rect("Metal1", spine_x[tap_net] - 0.155, tap_y + 0.03, 0.5, tap_y + 0.97)
     via(spine_x[tap_net], tap_y + 0.5, "Metal1", "Metal3")
     spine_ys[tap_net].append(tap_y + 0.5)
 
-    for (track_row, net), (y, xmin, xmax) in tracks.items():
+    for (track_row, name), (y, xmin, xmax) in tracks.items():
         if track_row != row:
             continue
+        net, _, role = name.partition("/")
+        if role == "shield" or (row, net + "/shield") in tracks:
+            xmax = row_end
         if net in spine_x:
             xmin = spine_x[net]
             via(xmin, y, "Metal2", "Metal3")
@@ -295,7 +303,10 @@ stack("pbias", [
 
 # ROWS P5 AND P6: FOLDING SOURCES
 # The high-range sources are five-finger groups over two rows, ABBAABBAAB above BAABBAABBA,
-# which puts both centroids at the middle of the pair of rows.
+# which puts both centroids at the middle of the pair of rows. In both rows the tracks run
+# IBN, ref high, ref, fb, fb high, IBN, so the two sides see the same neighbours. The second
+# IBN track is a shield, and both IBN tracks span the row to keep the two ends equal. RHB is
+# the quiet gate of the switches and stays below the first IBN track.
 fold_ref = (P, 12, 2, 6, "VIN", "fold_ref", "IBN", "top")
 fold_fb = (P, 12, 2, 6, "VIN", "fold_fb", "IBN", "top")
 fold_ref_high = (P, 100, 2, 50, "VIN", "fold_ref_high", "IBN", "top")
@@ -304,11 +315,11 @@ stack("fold_low", [
     dummied(interleave(groups(fold_ref_high, 10)[:5], groups(fold_fb_high, 10)[:5], "BAABBAABBA"), "VIN"),
     dummied([(P, 16, 0.45, 4, "fold_ref_high", "fold_ref", "RHB", "top"),   # xfold_ref_switch
              (P, 16, 0.45, 4, "fold_fb_high", "fold_fb", "RHB", "top")], "VIN"),  # xfold_fb_switch
-], ["IBN", "fold_ref_high", "fold_fb_high", "fold_ref", "fold_fb", "RHB"], [], "VIN", True)
+], ["RHB", "IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True)
 stack("fold_high", [
     dummied(interleave(groups(fold_ref, 2), groups(fold_fb, 2), "ABBA"), "VIN"),
     dummied(interleave(groups(fold_ref_high, 10)[5:], groups(fold_fb_high, 10)[5:], "ABBAABBAAB"), "VIN"),
-], ["IBN", "fold_ref", "fold_fb", "fold_ref_high", "fold_fb_high"], [], "VIN", True)
+], ["IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True)
 
 # SOFT-START CAPACITORS
 # Six 63 um plates in three columns and two lines, under one top plate.
