@@ -59,14 +59,19 @@ def boxes(cell, name):
 # SPINES
 # Every net that leaves its row runs on a vertical Metal3 spine left of the rows. The ports
 # are the wide spines on the far left, and they end on the top edge as the pins.
-INNER = ["G", "e", "vcn", "vcp", "rn", "vrect", "na", "nj", "VXL"]
+# A free slot between na and nj holds a grounded shield, because coupling from the mirror's
+# input to its output upsets the MI and MJ balance.
+INNER = ["G", "e", "vcn", "vcp", "rn", "vrect", "na", None, "nj", "VXL"]
 PORTS = ["VIN", "GND", "VINF", "EAO", "GATE", "VX", "IBN", "IBP", "RH", "RHB"]
 spine_x, spine_width = {}, {}
 x = -1.6
 for net in INNER:
-    spine_x[net], spine_width[net] = x, 0.22
+    if net:
+        spine_x[net], spine_width[net] = x, 0.22
+    else:
+        mirror_shield_x = x
     x -= 0.8
-x -= 1.2
+x = -10.0                        # port spines fixed, so the pins stay put
 for net in PORTS:
     width = 2.0 if net in ("VIN", "GND") else 0.6
     spine_x[net], spine_width[net] = x - width / 2, width
@@ -85,7 +90,7 @@ def to_spine(net, y, metal):
 # row's tap net. Sources and drains rise on Metal1 to Metal2 tracks above the row. Each gate is
 # contacted below its own instance and drops to a track below, so fingers with different gates
 # can be interleaved freely.
-def build_row(base, instances, tap_net, pmos):
+def build_row(base, instances, tap_net, pmos, gate_order=(), buried=(), drain_order=()):
     cells = [layout.create_cell(model, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
              for model, w, l, ng, *_ in instances]
     wmax = max(w / ng for _, w, _, ng, *_ in instances)
@@ -95,6 +100,8 @@ def build_row(base, instances, tap_net, pmos):
         for net, nets in ((source, drain_nets), (drain, drain_nets), (gate, gate_nets)):
             if net not in nets and not (tied and nets is gate_nets):
                 nets.append(net)
+    gate_nets.sort(key=lambda net: gate_order.index(net) if net in gate_order else len(gate_order))
+    drain_nets.sort(key=lambda net: drain_order.index(net) if net in drain_order else len(drain_order))
     y0 = base + 3.2 + TRACK_PITCH * max(len(gate_nets) - 1, 0)
     tap_top = base + 1.0
     above = {net: y0 + wmax + 1.4 + TRACK_PITCH * index for index, net in enumerate(drain_nets)}
@@ -131,7 +138,8 @@ def build_row(base, instances, tap_net, pmos):
             rect("Metal1", xc - 0.1, y0 - 0.65, xc + 0.1, tap_top - 0.2)
         else:
             rect("Metal1", xc - 0.1, y0 - 0.65, xc + 0.1, below[gate])
-            via(xc, below[gate], "Metal1", "Metal2")
+            if gate not in buried:
+                via(xc, below[gate], "Metal1", "Metal2")
             touch(("below", gate), xc)
         x += boxes(cell, "Activ")[0][2] + GAP
     row_end = x - GAP
@@ -149,6 +157,12 @@ def build_row(base, instances, tap_net, pmos):
     # TRACKS
     for (side, net), (x0, x1) in spans.items():
         y = (above if side == "above" else below)[net]
+        if net in buried:
+            rect("Metal1", spine_x[net], y - 0.09, x1 + 0.1, y + 0.09)
+            to_spine(net, y, "Metal1")
+            rect("Metal2", spine_x[net] + 0.6, y - 0.18, x1 + 0.2, y + 0.18)
+            to_spine(tap_net, y, "Metal2")
+            continue
         if net in spine_x:
             x0 = spine_x[net]
             to_spine(net, y, "Metal2")
@@ -165,12 +179,15 @@ rows_end = []
 base = 0.0
 
 # ROW 1: GAIN PATH AND REGULATED DIODE SINKS
+# The error amplifier's output is high-impedance, and a few fF from either supply onto EAO
+# cost about half a dB of rejection. Its track runs on Metal1 under a grounded Metal2 cover,
+# away from the VIN track, so the spines it passes under see the cover instead.
 end, row_top = build_row(base, [
     (N, 30, 1, 6, "GND", "n1", "EAO"),           # xmn1
     (N, 60, 0.45, 6, "n1", "G", "VIN"),          # xmn1c
     (N, 16, 1, 4, "GND", "e", "e"),              # xmel
     (N, 24, 1, 6, "GND", "GATE", "e"),           # xmo
-], "GND", False)
+], "GND", False, gate_order=("EAO", "e", "VIN"), buried=("EAO",))
 rows_end.append(end)
 
 # ROW 2: BIAS SINKS, BOUND AND MDL SINK
@@ -200,8 +217,10 @@ end, row_top = build_row(base, [dummy(N, 8, 1, "GND")] + [unit[name] for name in
                             (N, 20, 0.45, 2, "s1", "nj", "vcn"),     # xnc1
                             (N, 20, 0.45, 2, "s2", "nj", "vcn"),
                             (N, 20, 0.45, 2, "s3", "nj", "vcn"),
-                            (N, 20, 0.45, 2, "s4", "nj", "vcn")], "GND", False)
+                            (N, 20, 0.45, 2, "s4", "nj", "vcn")], "GND", False,
+                         drain_order=("GND", "s1", "s2", "nb", "s3", "na", "s4", "nj"))
 rows_end.append(end)
+mirror_tap_y = base + 0.5
 
 # ROW 4: PMOS BIAS, PULL-UP AND MO SOURCES
 base = row_top + ROW_GAP
@@ -327,6 +346,27 @@ for net, ys in spine_ys.items():
     x, half = spine_x[net], spine_width[net] / 2
     high = block_top if net in PORTS else max(ys)
     rect("Metal3", x - half, min(ys), x + half, high)
+
+# EAO SHIELDS
+# Grounded Metal3 lines flank the EAO spine over its whole length, so it couples to GND rather
+# than to VINF and GATE. They are tied to the GND spine by a Metal4 strap below the pins.
+shield_bottom = min(spine_ys["EAO"]) - 0.5
+strap_y = block_top - 3.0
+eao_left = spine_x["EAO"] - spine_width["EAO"] / 2
+eao_right = spine_x["EAO"] + spine_width["EAO"] / 2
+shield_xs = [(eao_right + spine_x["VINF"] - spine_width["VINF"] / 2) / 2,
+             (eao_left + spine_x["GATE"] + spine_width["GATE"] / 2) / 2]
+for x in shield_xs:
+    rect("Metal3", x - 0.2, shield_bottom, x + 0.2, block_top)
+    via(x, strap_y, "Metal3", "Metal4")
+via(spine_x["GND"], strap_y, "Metal3", "Metal4")
+rect("Metal4", min(shield_xs) - 0.2, strap_y - 0.2, spine_x["GND"] + 0.2, strap_y + 0.2)
+
+# MIRROR SHIELD
+shield_top = min(max(spine_ys["na"]), max(spine_ys["nj"])) + 0.5
+rect("Metal3", mirror_shield_x - 0.1, mirror_tap_y, mirror_shield_x + 0.1, shield_top)
+via(mirror_shield_x, mirror_tap_y, "Metal1", "Metal3")
+
 for net in PORTS:
     x, half = spine_x[net], spine_width[net] / 2
     rect("Metal3.pin", x - half, block_top - 2.0, x + half, block_top)
