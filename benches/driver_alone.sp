@@ -14,7 +14,7 @@ xtp ibp_ea ibp_ea 0 0 sg13_hv_nmos w=1u l=2u
 
 * DRIVER, PASS ARRAY AND FEEDFORWARD AMPLIFIER
 xdut vin vin 0 eao gate vx ibn_drv ibp_drv rh rhb ldo_driver
-xpass vin vin gate vout vx xd ldo_pass
+xpass vin vin gate vout vx xd 0 ldo_pass
 xffamp vin 0 vout eao vx xd ibn_ff ibp_ff rh rhb ldo_ffamp
 vvout vout 0 1.2
 
