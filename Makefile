@@ -19,7 +19,7 @@ test: pending unit signoff
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff: build gds extracted
+signoff: build gds extracted lef
 	@set -e; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
@@ -39,12 +39,29 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT) $<
 
+# The macro is assembled from the blocks' layouts
+build/gds/bodvane_ldo.gds: $(filter-out build/gds/bodvane_ldo.gds,$(LAYOUTS))
+
 # The pass array's extraction with its parallel fingers merged, simulated in the regulator
-extracted: build/extracted/ldo_pass.merged.spice
+extracted: build/extracted/ldo_pass.merged.spice build/extracted/bodvane_ldo.merged.spice
 
 build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds cells/ldo_pass.sp scripts/merge_fingers.py
 	signoff extract signoff/ldo_pass.toml ldo_pass
 	python3 scripts/merge_fingers.py build/extracted/ldo_pass.spice cells/ldo_pass.sp $@
+
+# The whole macro's extraction, merged the same way
+build/extracted/bodvane_ldo.merged.spice: build/gds/bodvane_ldo.gds build/lvs/bodvane_ldo.sp scripts/merge_fingers.py
+	signoff extract signoff/bodvane_ldo.toml bodvane_ldo
+	python3 scripts/merge_fingers.py build/extracted/bodvane_ldo.spice build/lvs/bodvane_ldo.sp $@
+
+# Abstract view of the macro for placement
+.PHONY: lef
+lef: build/lef/bodvane_ldo.lef
+
+build/lef/bodvane_ldo.lef: build/gds/bodvane_ldo.gds scripts/macro_lef.tcl
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/macro_lef.tcl > build/lef/magic.log 2>&1
+	grep -q "PIN VOUT" $@
 
 # The drawn macro's schematic: every block and the core with its wire estimates left out
 build/lvs/bodvane_ldo.sp: cells/bodvane_ldo.sp cells/bodvane_core.sp $(wildcard cells/ldo_*.sp)

@@ -338,27 +338,35 @@ project. The changed plan was then read once more (V1 to V5).
      - MR has one dummy each side and sits 4.6 um off MP's centroid, the array has no guard
        rings and no GND port, and its pins are text labels only.
      - serious
-     - Open. The pass array is redrawn with the whole macro.
-     - Not yet covered. ldo_pass DRC, LVS and row, and the macro's LEF check, once redrawn.
+     - Redrawn in five rows of 320 fingers. MR's two fingers share one drain in the middle row's
+       slot between two dummies on each side, so MR's centroid is MP's. An n-tap ring on VIN and a
+       p-tap ring on GND close the array, GND is a port, and every pin is a shape on metal. A
+       first redraw with one MR finger in each of two middle rows needed dummies tied to XD, and
+       two regulator benches found no operating point at fast_cold with it.
+     - ldo_pass DRC, LVS and pass_dropout (SIGNOFF PASS); the macro's LVS and LEF check.
    * - R29
      - scripts/merge_fingers.py has no test, its Makefile rule does not depend on
        cells/ldo_pass.sp, and the README gave wrong speed and size figures.
      - minor
-     - Open except for the README figures, which are corrected.
-     - Not yet covered.
+     - tests/test_merge_fingers.py checks the per-net sums, kept capacitors and a refused
+       parameter; the rule depends on the schematic; the README figures are corrected.
+     - make test (unit).
    * - R30
      - The feedforward amplifier's fold pair is drawn ABAB and no matched group has end
        dummies. The planted layout fault has no electrical effect in the product.
      - minor
-     - Open. Taken up when the amplifier's layout is drawn again with the whole macro.
-     - Not yet covered.
+     - The fold pair is ABBABAABBA with end dummies on every matched group. The second layout
+       fault, which moves a figure, is not built yet (signoff/pending).
+     - ldo_ffamp LVS and row; the second fault is open.
    * - R31
      - The block testbenches set corners by their own library lines, the driver's stands in
        ideal sources for its neighbours, and the startup figure was taken against the final
        VOUT.
      - minor
-     - Open. Later work moves the block benches under signoff with real neighbours.
-     - Not yet covered.
+     - Each drawn block has a bench of its own under signoff, fed by its real neighbours
+       (ea_alone, driver_alone, bias_alone, divider_alone, ffamp_alone). The startup figure is
+       taken against 1.2 V. The old stand-alone testbenches in benches/blocks/ are kept for now.
+     - the drawn blocks' configurations at five corners.
 
 Review of the changed plan
 --------------------------

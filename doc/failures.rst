@@ -401,3 +401,47 @@ Attempts, each on the driver alone:
    1.65 V (probe runs of the release deck), the in-band rejection costs 0.23 dB at slow_hot and
    0.10 dB at slow_cold (signoff sim of psrr_high at 1.45 V), and the first 8 release samples at
    slow_cold stay within 0.38%. Kept.
+
+
+Drawn blocks against the schematic
+----------------------------------
+
+The error amplifier, gate driver and bias distributor were drawn, and their extractions cost
+supply rejection that their schematics did not have. Figures are the least rejection from 10 kHz
+to 1 MHz at 20 mA, typical and 1.45 V (signoff sim of psrr_high with one block extracted), and
+the error amplifier's input-referred supply gain (its own ea_alone bench).
+
+* Bias distributor, 56.9 dB on the schematic, 54.5 dB extracted. Cause: ibias_ea, the low-passed
+  IBIAS copy for the amplifier's branches, ran beside VIN (8.1 fF onto its 1 pF), and the bias
+  outputs beside pg, pm and pcas. 1. Spines and row tracks reordered, 56.41 dB. 2. A GND line
+  between the ncd and pcd leads, 56.43 dB, kept. 3. A GND line between IBIAS and ibias_ea with a
+  new track order, 55.53 dB, not kept.
+* Gate driver, 55.3 dB extracted. Cause: a few fF onto EAO (EAO to GATE 3.1 fF, to VINF 3.0 fF,
+  to VIN 1.7 fF); the large supply couplings moved the figure by under 0.01 dB each. 1. Grounded
+  Metal3 lines beside the EAO spine, 56.24 dB. 2. EAO's row track on Metal1 under grounded
+  Metal2, 56.33 dB. 3. A GND line between the na and nj spines, 56.38 dB, kept.
+* Error amplifier, -63.5 dB on the schematic, -39.4 dB as first drawn, against -65 dB. With only
+  the capacitances to ground kept the drawn block reads -66.9 dB, so the loss is coupling between
+  its nets. Four changes while drawing (quiet nets behind a GND spine, matching neighbours for the
+  fold nodes, VIN shields beside IBN, the RH track moved) reached -52.5 dB. 1. Fold-source tracks
+  in a symmetric order, -58.6 dB high range (-52.6 dB low range). 2. The VIN well extended under
+  those tracks, -59.6 dB high range and -54.1 dB low range, kept. 3. casc_n and casc_p spines
+  swapped, -57.9 dB, not kept. The worst corner is fast_hot at -50.7 dB in the low range, where the
+  high fold nodes float at VIN. The row stays pending.
+
+The whole macro, with these blocks extracted, gives 48.1 to 50.9 dB over the corners against the
+specification's 50 dB (macro_psrr, signoff run of the macro configuration), so
+macro_rejection_high_band stays pending and the four blocks are not yet extracted in the
+regulator's rows.
+
+Pass array redrawn with XD dummies
+----------------------------------
+
+The first redraw for the matching review put one MR finger in each of the two middle rows, so
+each finger needed two dummies tied to XD on its drain side. The pass array passed DRC, LVS and
+its dropout row, but in the regulator's CI run the ripple bench at fast_cold found no operating
+point and the startup bench stopped on a too small time step at the end of the 10 us ramp.
+Deleting the XD dummies from the merged netlist alone brought the ripple bench back (65.2 dB).
+Fix: five rows of 320 fingers, both MR fingers on one drain in the middle row, VINF dummies only.
+Both benches then met their rows at fast_cold (ripple 65.2 dB, start-up 75 us).
+

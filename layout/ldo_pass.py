@@ -5,9 +5,10 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # PLAN
-# The finger pitch is the PCell's. Every row holds 80 MP fingers, a 5-finger slot, then 80 more.
-# The two middle rows each hold one MR finger in the middle of the slot with two dummies on either
-# side, so MR's centroid is MP's. The other slots hold dummies on VIN.
+# The finger pitch is the PCell's. Every row holds 160 MP fingers, a 6-finger slot, then 160 more.
+# The middle row's slot holds MR's two fingers on one drain between two dummies on either side, so
+# MR's centroid is MP's. The other slots hold dummies on VIN. Dummies tied to XD beside a single MR
+# finger in each of two rows stopped the operating point of two regulator benches at fast_cold.
 PITCH = 0.78
 FINGER = 7.0
 ROWS = 5
@@ -199,7 +200,7 @@ box("pSD", P_RING[0] - 0.1, P_RING[1] + 0.9, P_RING[0] + 1.1, P_RING[3] - 0.9)
 box("pSD", P_RING[2] - 1.1, P_RING[1] + 0.9, P_RING[2] + 0.1, P_RING[3] - 0.9)
 
 # METAL3 AND METAL4 STRAPS
-# Twelve straps each side of the middle channel, VIN and VOUT in turn. A strap on Metal4 ends
+# Twenty-four straps each side of the middle channel, VIN and VOUT in turn. A strap on Metal4 ends
 # short of the other net's bar, so it can lie over its Metal3 strap all the way.
 BOTTOM_BAR = (-10.0, -2.5)
 TOP_BAR = (array_top + 0.5, array_top + 8.0)

@@ -58,19 +58,38 @@ answers.
 
 ## Drawn blocks
 
-The pass array and the feedforward amplifier are drawn by short klayout.db scripts in layout/,
-which place the kit's PCells and wire them with plain shapes. GDS is built into build/gds/ and
-never committed. Each block has its own configuration of kind analog (signoff/ldo_pass.toml,
-signoff/ldo_ffamp.toml) with DRC, LVS, extraction and its locked row. In the regulator's
-configuration both are simulated extracted. The feedforward amplifier takes Magic's netlist as
-it is. The pass array's netlist holds each of its 1640 fingers as a device, which made each run
-about 11 times slower, so scripts/merge_fingers.py merges its parallel fingers into one
-multi-finger device each, with every wiring capacitor kept, and the regulator simulates that.
+Every block is drawn by a short klayout.db script in layout/, which places the kit's PCells and
+wires them with plain shapes, and layout/bodvane_ldo.py assembles the macro from the blocks'
+layouts. GDS is built into build/gds/ and never committed. Each block has its own configuration of
+kind analog (signoff/ldo_*.toml) with DRC, LVS, extraction and its locked row on a bench of that
+block alone, fed by its real neighbours. In the regulator's configuration the pass array and the
+feedforward amplifier are simulated extracted; the other four blocks are still simulated from
+their schematics (see signoff/pending). The pass array's netlist holds each of its 1630 fingers as
+a device, which made each run about 11 times slower, so scripts/merge_fingers.py merges parallel
+fingers into one multi-finger device each, with every wiring capacitor kept. The macro's
+extraction is merged the same way.
 
-| Block | Size | Matching |
+| Block | Size (GDS) | Matching |
 |---|---|---|
-| ldo_pass | 134 x 112 um (14979 um2) | ten rows of 160 MP fingers, MR's two fingers in the middle slot of row 6 between dummies, dummies in every other row's slot |
+| ldo_pass | 267.6 x 65.8 um (17607 um2) | five rows of 320 MP fingers; MR's two fingers in the middle row's slot with two dummies on each side, centroid on MP's; n-tap ring on VIN, p-tap ring on GND |
 | ldo_ffamp | 171.8 x 172.5 um (29629 um2) | input pair and mirrors common-centroid (ABBA), fold pair ABBABAABBA, a dummy finger at each end of every matched group, 20 pF as four MIM plates under one top plate |
+| ldo_driver | 169.8 x 186.9 um (31742 um2) | MD, MA, MJ, MDL and MI as 7 x 0.4 um unit fingers in one common-centroid row with end dummies; injection mirror 1 2 b 3 4 4 3 b 2 1; xrc and xrr interleaved in their own well on G |
+| ldo_ea | 308.9 x 294.9 um (91101 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
+| ldo_bias | 130.7 x 156.5 um (20448 um2) | every mirror copy interleaved with its master in common-centroid rows with end dummies |
+| ldo_divider | 85.8 x 107.3 um (9204 um2) | low string as 16 segments ABCDDCBAABCDDCBA, high string ABCDDCBA, dummies at both ends |
+| bodvane_ldo (macro) | 1231.5 x 358.9 um (441978 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
+
+The macro's views are built by make: the GDS (make gds), its LEF abstract (make lef, Magic's lef
+write with every pin on its metal and the rest as obstructions), the merged extraction (make
+extracted). cells/bodvane_ldo.sv is a black-box SystemVerilog module with the supplies behind
+USE_POWER_PINS, and cells/bodvane_ldo.sym an xschem symbol with the subcircuit's pin order.
+
+| Pin | Metal | Side |
+|---|---|---|
+| VIN | TopMetal2 | strap along the top edge, full width |
+| GND | TopMetal2 | strap below the VIN strap |
+| VOUT | TopMetal2 | pad over the pass array's drain bar, right end |
+| VREF, IBIAS, RANGE | Metal4 | left edge |
 
 ![Pass array](doc/ldo_pass_layout.png) ![Feedforward amplifier](doc/ldo_ffamp_layout.png)
 
@@ -122,7 +141,7 @@ the replica's source strap drawn onto VIN fails the pass array's LVS. The datash
 | pass_dropout (pass array alone, extracted) | at most 250 mV | 31.7 mV | 40.1 mV, slow_cold | met |
 | ffamp_alone_phase_margin (feedforward amplifier alone, extracted) | at least 45 deg | 70.0 deg | 67.3 deg, fast_cold | met |
 
-Both drawn blocks pass DRC with zero errors and LVS in the same run. Quiescent current at typical
+Every drawn block and the macro pass DRC with zero errors and LVS in the same run; the macro's LEF passes signoff's lef check. Quiescent current at typical
 is 240.5 uA in the high range at 20 mA and 46.1 uA in the low range at 2 mA, with the Ix sink at a
 third of MN1's current in the high range and a quarter in the low range, the regulated diode's
 bias range-switched, and the divider's low-resistance string off in the low range. Bench run times
