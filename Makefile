@@ -49,9 +49,11 @@ build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds cells/ldo_pass.sp 
 	signoff extract signoff/ldo_pass.toml ldo_pass
 	python3 scripts/merge_fingers.py build/extracted/ldo_pass.spice cells/ldo_pass.sp $@
 
-# The whole macro's extraction, merged the same way
+# The whole macro's extraction, merged the same way. Magic's netlist is written through a copy of
+# the configuration without the merged netlist, which does not exist yet.
 build/extracted/bodvane_ldo.merged.spice: build/gds/bodvane_ldo.gds build/lvs/bodvane_ldo.sp scripts/merge_fingers.py
-	signoff extract signoff/bodvane_ldo.toml bodvane_ldo
+	grep -v '^extracted = ' signoff/bodvane_ldo.toml > build/lvs/bodvane_ldo_extract.toml
+	signoff extract build/lvs/bodvane_ldo_extract.toml bodvane_ldo
 	python3 scripts/merge_fingers.py build/extracted/bodvane_ldo.spice build/lvs/bodvane_ldo.sp $@
 
 # Abstract view of the macro for placement
