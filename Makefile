@@ -35,7 +35,7 @@ build:
 # Drawn blocks, built from their scripts and never committed
 gds: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py $(wildcard layout/common/*.py)
 	mkdir -p build/gds
 	$(KLAYOUT) $<
 
