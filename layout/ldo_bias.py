@@ -1,63 +1,18 @@
 import os
-import klayout.db as db
+import sys
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ldo_bias")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "common"))
+from blocks import TRACK_PITCH, Block, Rows, dummied  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
+block = Block("ldo_bias")
+rect, square, via, place, boxes = block.rect, block.square, block.via, block.place, block.boxes
 
-TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
 PIN_GAP = 1.6
-GAP_GROUP = 1.6                  # room for a gate contact and its riser
-GAP_FINGER = 0.8
 
 PORTS = ["VIN", "GND", "IBIAS", "RANGE", "RH", "RHB",
          "IBN_EA", "IBP_EA", "IBN_DRV", "IBP_DRV", "IBN_FF", "IBP_FF"]
 WIDE_PORTS = ["VIN", "GND"]
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
-
-
-def square(name, x, y, half):
-    rect(name, x - half, y - half, x + half, y + half)
-
-
-def via(x, y, low, high):
-    for index in range(METALS.index(low), METALS.index(high)):
-        square(CUTS[index], x, y, 0.095)
-        square(METALS[index], x, y, 0.2)
-        square(METALS[index + 1], x, y, 0.2)
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
-    return cell
-
-
-def boxes(cell, name):
-    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
-                  for box in (polygon.bbox() for polygon in region.each()))
-
 
 # ROW CONTENTS
 # Every instance is one PCell given as (model, w, l, ng, source, drain, gate, gate side).
@@ -70,12 +25,6 @@ P = "pmosHV"
 
 def interleave(devices, order):
     return [devices[letter] for letter in order]
-
-
-def dummied(fingers, rail):
-    model, w, l = fingers[0][:3]
-    dummy = (model, w / fingers[0][3], l, 1, rail, rail, rail, "dummy")
-    return [dummy] + fingers + [dummy]
 
 
 # The 4 um bottoms are drawn as two 2 um fingers in parallel, so that they can take
@@ -201,107 +150,8 @@ for net in SPINES:
     if net in PORTS:
         last_port = net
     spine_x[net] = x
-spine_ys = {net: [] for net in SPINES}
-tracks = {}                      # (row, net) -> [y, xmin, xmax]
-
-
-def track_point(row, net, x):
-    entry = tracks[(row, net)]
-    entry[1] = min(entry[1], x)
-    entry[2] = max(entry[2], x)
-
-
-# TRANSISTOR ROWS
-# Instances with the same gate share one poly bar, contacted at the group's left end.
-# A dummy has every terminal on the row's rail and its own gate contact, below at the
-# group's left end and above at its right end, where no bar of the group passes.
-def build_row(row, y0, groups, above, below, tap_net, pmos):
-    wmax = max(instance[1] / instance[3] for group in groups for instance in group)
-    for index, net in enumerate(above):
-        tracks[(row, net)] = [y0 + wmax + 1.4 + TRACK_PITCH * index, 1e9, -1e9]
-    for index, net in enumerate(below):
-        tracks[(row, net)] = [y0 - 1.5 - TRACK_PITCH * index, 1e9, -1e9]
-    tap_top = y0 - 1.5 - TRACK_PITCH * len(below) - 0.1 if below else y0 - 1.3
-    tap_y = tap_top - 1.0
-
-    def run_to(net, x, y_from, width):
-        if net == tap_net:
-            rect("Metal1", x - width / 2, y_from, x + width / 2, tap_y + 0.5)
-            return
-        y = tracks[(row, net)][0]
-        rect("Metal1", x - width / 2, y_from, x + width / 2, y)
-        via(x, y, "Metal1", "Metal2")
-        track_point(row, net, x)
-
-    def tie_dummy(cell, x, finger, below):
-        metal = boxes(cell, "Metal1")
-        x0, _, x1, _ = boxes(cell, "GatPoly")[0]
-        xc = x + (x0 + x1) / 2
-        if below:
-            rect("GatPoly", x + x0, y0, x + x1, y0 - 0.85)
-            y = y0 - 0.6
-            block_top = y0 + finger / 2
-        else:
-            rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
-            y = y0 + finger + 0.6
-            block_top = y + 0.155
-        square("Cont", xc, y, 0.08)
-        rect("Metal1", x + metal[0][0], tap_y + 0.5, x + metal[-1][2], block_top)
-
-    x = 0.0
-    for group in groups:
-        group_start = x
-        bars = {}
-        for position, (model, w, l, ng, source, drain, gate, side) in enumerate(group):
-            cell = place(model, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
-            finger = w / ng
-            for index, (x0, _, x1, _) in enumerate(boxes(cell, "Metal1")):
-                run_to(drain if index % 2 else source, x + (x0 + x1) / 2, y0 + finger / 2, x1 - x0)
-            right = x + boxes(cell, "Activ")[0][2]
-            if side == "dummy":
-                tie_dummy(cell, x, finger, position == 0)
-                x = right + GAP_FINGER
-                continue
-            for x0, _, x1, _ in boxes(cell, "GatPoly"):
-                rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
-                span = bars.setdefault((gate, finger), [1e9, -1e9])
-                span[0] = min(span[0], x + x0)
-                span[1] = max(span[1], x + x1)
-            x = right + GAP_FINGER
-        for (gate, finger), (x0, x1) in bars.items():
-            y = y0 + finger + 0.65
-            xc = group_start - 0.5
-            rect("GatPoly", xc - 0.22, y - 0.2, x1, y + 0.2)
-            track_y = tracks[(row, gate)][0]
-            square("Cont", xc, y, 0.08)
-            square("Metal1", xc, y, 0.155)
-            rect("Metal1", xc - 0.1, y, xc + 0.1, track_y)
-            via(xc, track_y, "Metal1", "Metal2")
-            track_point(row, gate, xc)
-        x = right + GAP_GROUP
-    row_end = x - GAP_GROUP
-
-    # WELLS AND TAPS
-    rect("ThickGateOx", -0.62, y0 - 1.0, row_end + 0.62, y0 + wmax + 1.0)
-    if pmos:
-        place("ntap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
-        rect("NWell", -0.8, tap_y - 0.5, row_end + 0.8, y0 + wmax + 1.0)
-    else:
-        place("ptap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
-    rect("Metal1", spine_x[tap_net] - 0.155, tap_y + 0.03, 0.5, tap_y + 0.97)
-    via(spine_x[tap_net], tap_y + 0.5, "Metal1", "Metal3")
-    spine_ys[tap_net].append(tap_y + 0.5)
-
-    for (track_row, net), (y, xmin, xmax) in tracks.items():
-        if track_row != row or xmin > xmax:
-            continue
-        if net in spine_x:
-            xmin = spine_x[net]
-            via(xmin, y, "Metal2", "Metal3")
-            spine_ys[net].append(y)
-        rect("Metal2", xmin - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
-    return row_end, y0 + wmax + 1.4 + TRACK_PITCH * len(above)
-
+rows = Rows(block, spine_x)
+spine_ys = rows.spine_ys
 
 # ROW STACK
 # A row's tap, or its n-well, starts 1.5 um above the previous row's tracks.
@@ -310,7 +160,7 @@ row_top = -3.8
 for name, pmos, tap_net, groups, above, below in ROWS:
     tap_depth = 1.5 + TRACK_PITCH * len(below) + 1.1 if below else 2.3
     y0 = row_top + 1.5 + tap_depth + (0.5 if pmos else 0.0)
-    row_end, row_top = build_row(name, y0, groups, above, below, tap_net, pmos)
+    row_end, _, row_top = rows.build(name, y0, groups, above, below, tap_net, pmos)
     rows_right = max(rows_right, row_end)
 
 # CAPACITORS
@@ -381,10 +231,6 @@ for net in PORTS:
     half = pin_half(net)
     for name in ("Metal3", "Metal3.pin"):
         rect(name, x - half, pin_top - 1.5, x + half, pin_top)
-    top.shapes(layer["Metal3.text"]).insert(db.Text(net, db.Trans(db.Point(um(x), um(pin_top - 0.75)))))
+    block.label("Metal3.text", net, x, pin_top - 0.75)
 
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(os.path.join(root, "build", "gds", "ldo_bias.gds"), options)
+block.write()
