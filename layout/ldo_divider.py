@@ -1,59 +1,14 @@
 import os
+import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "common"))
+from blocks import Block, Rows  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+block = Block("ldo_divider")
+rect, via, place = block.rect, block.via, block.place
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ldo_divider")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3"]
-CUTS = ["Via1", "Via2"]
-
-TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
-GAP_GROUP = 1.6                  # room for a gate contact and its riser
 STRIP_TRACK_PITCH = 0.7
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
-
-
-def square(name, x, y, half):
-    rect(name, x - half, y - half, x + half, y + half)
-
-
-def via(x, y, low, high):
-    for index in range(METALS.index(low), METALS.index(high)):
-        square(CUTS[index], x, y, 0.095)
-        square(METALS[index], x, y, 0.2)
-        square(METALS[index + 1], x, y, 0.2)
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
-    return cell
-
-
-def boxes(cell, name):
-    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
-                  for box in (polygon.bbox() for polygon in region.each()))
-
 
 # FLOORPLAN
 # Low range row on the left, the spine channel, then the high range row over the switch rows.
@@ -65,8 +20,9 @@ HIGH_SEGMENT = 46.0              # two in series make one 92 um unit
 HIGH_X = 46.0
 
 SPINES = ["GND", "VOUT", "FB", "RHB", "tap", "foot", "on", "off"]
-spine_x = {net: HIGH_X - 1.4 - SPINE_PITCH * index for index, net in enumerate(SPINES)}
-spine_ys = {net: [] for net in SPINES}
+rows = Rows(block, {net: HIGH_X - 1.4 - SPINE_PITCH * index for index, net in enumerate(SPINES)},
+            start=HIGH_X)
+spine_x, spine_ys = rows.spine_x, rows.spine_ys
 
 PINS = {"VOUT": (1.5, 2.0), "FB": (5.5, 0.6), "GND": (9.5, 2.0), "RHB": (13.5, 0.6)}  # centre x, width, between strips
 
@@ -148,88 +104,26 @@ _, high_levels = pack_tracks(high_bottom, STRIP_TOP - HIGH_SEGMENT - 1.4, -STRIP
                                        spine_points(["GND"], 0))
 high_floor = STRIP_TOP - HIGH_SEGMENT - 1.4 - STRIP_TRACK_PITCH * high_levels
 
-
-# TRANSISTOR ROWS
-# Each instance is (model, w, l, ng, source, drain, gate). Gates are joined by a poly bar
-# above the fingers, contacted left of the group, and the row's tap sits below on tap_net.
-def build_row(y0, groups, above, tap_net, pmos):
-    wmax = max(instance[1] / instance[3] for group in groups for instance in group)
-    tracks = {net: [y0 + wmax + 1.4 + TRACK_PITCH * index, 1e9, -1e9] for index, net in enumerate(above)}
-    tap_y = y0 - 2.3
-
-    def reach(net, x):
-        tracks[net][1] = min(tracks[net][1], x)
-        tracks[net][2] = max(tracks[net][2], x)
-
-    x = HIGH_X
-    for group in groups:
-        group_start = x
-        span = [1e9, -1e9]
-        finger = group[0][1] / group[0][3]
-        for model, w, l, ng, source, drain, gate in group:
-            cell = place(model, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
-            finger = w / ng
-            for index, (x0, _, x1, _) in enumerate(boxes(cell, "Metal1")):
-                net, column = (drain if index % 2 else source), x + (x0 + x1) / 2
-                if net == tap_net:
-                    rect("Metal1", column - (x1 - x0) / 2, y0 + finger / 2, column + (x1 - x0) / 2, tap_y + 0.5)
-                else:
-                    rect("Metal1", column - (x1 - x0) / 2, y0 + finger / 2, column + (x1 - x0) / 2, tracks[net][0])
-                    via(column, tracks[net][0], "Metal1", "Metal2")
-                    reach(net, column)
-            for x0, _, x1, _ in boxes(cell, "GatPoly"):
-                rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
-                span = [min(span[0], x + x0), max(span[1], x + x1)]
-            right = x + boxes(cell, "Activ")[0][2]
-            x = right + GAP_GROUP
-        y = y0 + finger + 0.65
-        xc = group_start - 0.5
-        rect("GatPoly", xc - 0.22, y - 0.2, span[1], y + 0.2)
-        square("Cont", xc, y, 0.08)
-        square("Metal1", xc, y, 0.155)
-        rect("Metal1", xc - 0.1, y, xc + 0.1, tracks[gate][0])
-        via(xc, tracks[gate][0], "Metal1", "Metal2")
-        reach(gate, xc)
-    row_end = x - GAP_GROUP
-
-    # WELL AND TAP
-    rect("ThickGateOx", HIGH_X - 0.62, y0 - 1.0, row_end + 0.62, y0 + wmax + 1.0)
-    if pmos:
-        place("ntap1", HIGH_X, tap_y, w=f"{row_end - HIGH_X:.2f}u", l="1u")
-        rect("NWell", HIGH_X - 0.8, tap_y - 0.5, row_end + 0.8, y0 + wmax + 1.0)
-    else:
-        place("ptap1", HIGH_X, tap_y, w=f"{row_end - HIGH_X:.2f}u", l="1u")
-    rect("Metal1", spine_x[tap_net] - 0.155, tap_y + 0.03, HIGH_X + 0.5, tap_y + 0.97)
-    via(spine_x[tap_net], tap_y + 0.5, "Metal1", "Metal3")
-    spine_ys[tap_net].append(tap_y + 0.5)
-
-    for net, (y, _, xmax) in tracks.items():
-        via(spine_x[net], y, "Metal2", "Metal3")
-        spine_ys[net].append(y)
-        rect("Metal2", spine_x[net] - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
-    return y0 + wmax + 1.4 + TRACK_PITCH * len(above)
-
-
 N = "nmosHV"
 P = "pmosHV"
 
 # NMOS: FOOT SWITCH AND INVERTER PULL-DOWNS
-nmos_top = build_row(0.0, [
-    [(N, 400, 0.45, 40, "GND", "foot", "on")],                   # xfoot
-    [(N, 1, 0.45, 1, "GND", "on", "RHB")],                       # xonn
-    [(N, 1, 0.45, 1, "GND", "off", "on")],                       # xoffn
-], ["foot", "on", "off", "RHB"], "GND", False)
+_, _, nmos_top = rows.build("nmos", 0.0, [
+    [(N, 400, 0.45, 40, "GND", "foot", "on", "top")],            # xfoot
+    [(N, 1, 0.45, 1, "GND", "on", "RHB", "top")],                # xonn
+    [(N, 1, 0.45, 1, "GND", "off", "on", "top")],                # xoffn
+], ["foot", "on", "off", "RHB"], [], "GND", False)
 
 # PMOS: INVERTER PULL-UPS, WELL ON VOUT
-inverter_top = build_row(nmos_top + 5.5, [
-    [(P, 1, 0.45, 1, "VOUT", "on", "RHB")],                      # xonp
-    [(P, 1, 0.45, 1, "VOUT", "off", "on")],                      # xoffp
-], ["on", "off", "RHB"], "VOUT", True)
+_, _, inverter_top = rows.build("inverter", nmos_top + 5.5, [
+    [(P, 1, 0.45, 1, "VOUT", "on", "RHB", "top")],               # xonp
+    [(P, 1, 0.45, 1, "VOUT", "off", "on", "top")],               # xoffp
+], ["on", "off", "RHB"], [], "VOUT", True)
 
 # PMOS: TAP SWITCH, WELL ON ITS SOURCE
-switch_top = build_row(inverter_top + 5.5, [
-    [(P, 40, 0.45, 8, "tap", "FB", "off")],                      # xtapsw
-], ["FB", "off"], "tap", True)
+_, _, switch_top = rows.build("switch", inverter_top + 5.5, [
+    [(P, 40, 0.45, 8, "tap", "FB", "off", "top")],               # xtapsw
+], ["FB", "off"], [], "tap", True)
 assert switch_top + 2.0 < high_floor, (switch_top, high_floor)
 
 # SPINES
@@ -245,9 +139,6 @@ for net, (x, width) in PINS.items():
     via(x, y, "Metal2", "Metal3")
     rect("Metal3", x - width / 2, y - 0.2, x + width / 2, edge)
     rect("Metal3.pin", x - width / 2, edge - 1.0, x + width / 2, edge)
-    top.shapes(layer["Metal3.text"]).insert(db.Text(net, db.Trans(db.Point(um(x), um(edge - 0.5)))))
+    block.label("Metal3.text", net, x, edge - 0.5)
 
-os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(os.path.join(ROOT, "build", "gds", "ldo_divider.gds"), options)
+block.write()
