@@ -1,8 +1,10 @@
 import os
+import sys
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "common"))
+from blocks import Block  # noqa: E402
 
 # PLAN
 # The finger pitch is the PCell's. Every row holds 160 MP fingers, a 6-finger slot, then 160 more.
@@ -26,20 +28,8 @@ LOWER = (0.2, 3.0)  # Via1 span on source columns
 UPPER = (3.8, 6.8)  # Via1 span on drain columns
 VIA = 0.19
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ldo_pass")
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-          "Metal2": (10, 0), "Via1": (19, 0), "Metal3": (30, 0), "Via2": (29, 0), "Metal4": (50, 0),
-          "Via3": (49, 0), "Metal5": (67, 0), "Via4": (66, 0), "TopMetal1": (126, 0), "TopVia1": (125, 0),
-          "NWell": (31, 0), "ThickGateOx": (44, 0)}
-layer = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(x1, y1, x2, y2))
+block = Block("ldo_pass")
+layout, top, box = block.layout, block.top, block.box
 
 
 def via_array(name, x1, y1, x2, y2, space=0.29, size=VIA):
@@ -271,7 +261,4 @@ for text, (y1, y2) in (("VIN", BOTTOM_BAR), ("VOUT", TOP_BAR)):
     top.shapes(layout.layer(*PIN["TopMetal1"])).insert(db.DBox(-0.5, y1, WIDTH + 0.5, y2))
     top.shapes(layout.layer(126, 25)).insert(db.DText(text, MIDDLE, (y1 + y2) / 2))
 
-os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(os.path.join(ROOT, "build", "gds", "ldo_pass.gds"), options)
+block.write()
