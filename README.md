@@ -60,7 +60,10 @@ answers.
 
 Every block is drawn by a short klayout.db script in layout/, which places the kit's PCells and
 wires them with plain shapes, and layout/bodvane_ldo.py assembles the macro from the blocks'
-layouts. GDS is built into build/gds/ and never committed. Each block has its own configuration of
+layouts. The pass array, feedforward amplifier, bias and divider scripts take their shape helpers
+and transistor row builder from layout/common/blocks.py, which sits in a subfolder so that make
+does not build it as a block. GDS is built into build/gds/ and never committed. Each block has its
+own configuration of
 kind analog (signoff/ldo_*.toml) with DRC, LVS, extraction and its locked row on a bench of that
 block alone, fed by its real neighbours. In the regulator's configuration the pass array and the
 feedforward amplifier are simulated extracted; the other four blocks are still simulated from
