@@ -36,13 +36,14 @@ RUNS = {
     "f_vout": (("vin", "g", "vout", "vx", "eao"), "vout", ["v(fb)"]),
 }
 
-DEVICES = {
-    "md": "xdriver.xmd.nsg13_hv_pmos", "mj": "xdriver.xmj.nsg13_hv_pmos",
-    "mi": "xdriver.xmi.nsg13_hv_pmos", "mn1": "xdriver.xmn1.nsg13_hv_nmos",
-    "mo1": "xdriver.xnc1.nsg13_hv_nmos", "mo2": "xdriver.xnc2.nsg13_hv_nmos",
-    "mo3": "xdriver.xnc3.nsg13_hv_nmos", "mo4": "xdriver.xnc4.nsg13_hv_nmos",
-    "mr": "xpass.xmr.nsg13_hv_pmos",
+# Driver devices by their terminals, (ends, gate, model), so that the fingers of an extracted
+# driver are found as well as the schematic's devices. MO is the four output cascodes together.
+DRIVER = {
+    "md": (("G", "VIN"), "GATE", "sg13_hv_pmos"), "mj": (("nj", "VINF"), "VXL", "sg13_hv_pmos"),
+    "mi": (("mid", "VINF"), "VX", "sg13_hv_pmos"), "mn1": (("n1", "GND"), "EAO", "sg13_hv_nmos"),
+    "mo": (("nj", None), "vcn", "sg13_hv_nmos"),
 }
+DEVICES = {"mr": ["xpass.xmr.nsg13_hv_pmos"]}
 QUANTITIES = ("ids", "gm")
 
 
@@ -58,18 +59,47 @@ def ac_run(name, holds, driven, vectors):
     return "\n".join(lines)
 
 
+def driver_devices(netlist):
+    """Instance paths in the driver of each key of DRIVER, one per finger where it is extracted."""
+    body, inside = [], False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1] == "ldo_driver"
+        elif fields and fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields and fields[0][0] in "xX":
+            body.append(fields)
+    found = {}
+    for key, ((first, second), gate, model) in DRIVER.items():
+        paths = []
+        for fields in body:
+            if len(fields) < 6 or fields[5] != model or fields[2].lower() != gate.lower():
+                continue
+            ends = [fields[1].lower(), fields[3].lower()]
+            if first.lower() in ends:
+                ends.remove(first.lower())
+                if second is None or ends[0] == second.lower():
+                    paths.append(f"xdriver.{fields[0].lower()}.n{model}")
+        if not paths:
+            raise ValueError(f"no driver device with the terminals of {key}")
+        found[key] = paths
+    return found
+
+
 def characterise(folder, name, load, range_level, runs):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     devices = ["let supply_current = -i(vsupply)", 'echo "supply_current = $&supply_current"']
-    for key, instance in DEVICES.items():
+    for key, paths in {**DEVICES, **driver_devices(netlist)}.items():
         for quantity in QUANTITIES:
-            devices.append(f"let {key}_{quantity} = @n.xboard.xdut.{instance}[{quantity}]")
+            total = " + ".join(f"@n.xboard.xdut.{path}[{quantity}]" for path in paths)
+            devices.append(f"let {key}_{quantity} = {total}")
             devices.append(f'echo "{key}_{quantity} = $&{key}_{quantity}"')
     runs = "\n\n".join(ac_run(name, *RUNS[name]) for name in runs)
     template = (ROOT / "model" / "characterise.sp").read_text()
     deck = template.format(root=ROOT, range=range_level, load=load, devices="\n".join(devices),
                            runs=runs)
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     title, body = deck.split("\n", 1)
     body = body.replace("op.txt", f"{Path(name).stem}_op.txt")
     (folder / name).write_text(f"{title}\n{header}\n{netlist}\n{body}")
@@ -262,7 +292,7 @@ def calibrate(folder, high, low, load, env):
     p["is_mj"], p["vt_mj"] = ekv_fit(op["vin"] - op["vx"], dev["mj_ids"], dev["mj_gm"], n, ut)
     p["is_mi"], p["vt_mi"] = ekv_fit(op["vin"] - op["vx"], dev["mi_ids"], dev["mi_gm"], n, ut)
     p["is_n1"], p["vt_n1"] = ekv_fit(op["eao"], dev["mn1_ids"], dev["mn1_gm"], n, ut)
-    mirror_out = sum(dev[f"mo{i}_ids"] for i in range(1, 5))
+    mirror_out = dev["mo_ids"]
     p["mirror"] = mirror_out / dev["mi_ids"]
     p["i_pull"] = mirror_out + dev["mn1_ids"] - dev["md_ids"] - dev["mj_ids"]
 
@@ -280,7 +310,7 @@ def calibrate(folder, high, low, load, env):
     for name, values, point, current in (("high", high, op, load), ("low", low, low_op, LOW_LOAD)):
         values = {key: abs(value) for key, value in values.items()}
         branches = (current + point["vout"] / rdiv + values["mn1_ids"] + values["mi_ids"]
-                    + sum(values[f"mo{i}_ids"] for i in range(1, 5)))
+                    + values["mo_ids"])
         p[f"iq_{name}"] = max(values["supply_current"] - ibias - branches, 0.0)
 
     # remainders at F0 and F1

@@ -76,3 +76,30 @@ class BoardAdmittance(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DriverDevices(unittest.TestCase):
+    NETLIST = """.subckt ldo_pass VIN VINF G VOUT VX XD GND
+xmr XD VX VIN VIN sg13_hv_pmos w=1u l=1u
+.ends
+.subckt ldo_driver VIN VINF GND EAO GATE VX IBN IBP RH RHB
+X0 g GATE VIN VIN sg13_hv_pmos w=7u l=0.4u
+X1 VIN GATE g VIN sg13_hv_pmos w=7u l=0.4u
+X2 nj VXL VINF VIN sg13_hv_pmos w=7u l=0.4u
+X3 mid VX VINF VIN sg13_hv_pmos w=7u l=0.4u
+X4 GND EAO n1 GND sg13_hv_nmos w=5u l=1u
+X5 nj vcn net_1 GND sg13_hv_nmos w=10u l=0.45u
+X6 net_2 vcn nj GND sg13_hv_nmos w=10u l=0.45u
+X7 na vcn nb GND sg13_hv_nmos w=10u l=0.45u
+.ends
+"""
+
+    def test_fingers_in_either_direction(self):
+        found = model_bench.driver_devices(self.NETLIST)
+        self.assertEqual(found["md"], ["xdriver.x0.nsg13_hv_pmos", "xdriver.x1.nsg13_hv_pmos"])
+        self.assertEqual(found["mn1"], ["xdriver.x4.nsg13_hv_nmos"])
+        self.assertEqual(found["mo"], ["xdriver.x5.nsg13_hv_nmos", "xdriver.x6.nsg13_hv_nmos"])
+
+    def test_missing_device_fails(self):
+        with self.assertRaises(ValueError):
+            model_bench.driver_devices(self.NETLIST.replace("X3 mid", "X3 other"))
