@@ -42,12 +42,13 @@ build/gds/%.gds: layout/%.py $(wildcard layout/common/*.py)
 # The macro is assembled from the blocks' layouts
 build/gds/bodvane_ldo.gds: $(filter-out build/gds/bodvane_ldo.gds,$(LAYOUTS))
 
-# The pass array's extraction with its parallel fingers merged, simulated in the regulator
-extracted: build/extracted/ldo_pass.merged.spice build/extracted/bodvane_ldo.merged.spice
+# Extractions with their parallel fingers merged, simulated in the regulator
+MERGED := $(patsubst %,build/extracted/ldo_%.merged.spice,pass ea bias driver)
+extracted: $(MERGED) build/extracted/bodvane_ldo.merged.spice
 
-build/extracted/ldo_pass.merged.spice: build/gds/ldo_pass.gds cells/ldo_pass.sp scripts/merge_fingers.py
-	signoff extract signoff/ldo_pass.toml ldo_pass
-	python3 scripts/merge_fingers.py build/extracted/ldo_pass.spice cells/ldo_pass.sp $@
+build/extracted/ldo_%.merged.spice: build/gds/ldo_%.gds cells/ldo_%.sp scripts/merge_fingers.py
+	signoff extract signoff/ldo_$*.toml ldo_$*
+	python3 scripts/merge_fingers.py build/extracted/ldo_$*.spice cells/ldo_$*.sp $@
 
 # The whole macro's extraction, merged the same way. Magic's netlist is written through a copy of
 # the configuration without the merged netlist, which does not exist yet.
