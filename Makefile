@@ -56,6 +56,14 @@ build/extracted/bodvane_ldo.merged.spice: build/gds/bodvane_ldo.gds build/lvs/bo
 	signoff extract build/lvs/bodvane_ldo_extract.toml bodvane_ldo
 	python3 scripts/merge_fingers.py build/extracted/bodvane_ldo.spice build/lvs/bodvane_ldo.sp $@
 
+# Capacitance of the nets between blocks in the assembled macro, against the core's figures
+.PHONY: wire-caps
+wire-caps: gds extracted
+	signoff extract signoff/bodvane.toml ldo_bias ldo_ea ldo_driver ldo_pass ldo_divider ldo_ffamp --to build/extracted/blocks
+	cat build/extracted/blocks/*.spice > build/extracted/blocks.spice
+	python3 scripts/wire_caps.py build/extracted/bodvane_ldo.merged.spice build/extracted/blocks.spice \
+	  cells/bodvane_core.sp cells/bodvane_ldo.sp
+
 # Abstract view of the macro for placement
 .PHONY: lef
 lef: build/lef/bodvane_ldo.lef

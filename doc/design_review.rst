@@ -365,7 +365,7 @@ project. The changed plan was then read once more (V1 to V5).
      - minor
      - Each drawn block has a bench of its own under signoff, fed by its real neighbours
        (ea_alone, driver_alone, bias_alone, divider_alone, ffamp_alone). The startup figure is
-       taken against 1.2 V. The old stand-alone testbenches in benches/blocks/ are kept for now.
+       taken against 1.2 V. The old stand-alone testbenches are removed.
      - the drawn blocks' configurations at five corners.
 
 Review of the changed plan

@@ -40,9 +40,18 @@ def on(pairs, net, other=None):
                if first == net and second != net and other in (None, second))
 
 
+class Circuits(dict):
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def __missing__(self, name):
+        raise ValueError(f"no subcircuit {name} in {self.path}")
+
+
 def subcircuits(path):
     """Ports and body lines of every subcircuit in a netlist."""
-    circuits = {}
+    circuits = Circuits(path)
     name = None
     with open(path) as handle:
         for line in handle:
@@ -68,7 +77,8 @@ def instances(lines):
             yield fields[1:-1], fields[-1]
 
 
-def main(macro_path, blocks_path, core_path, ldo_path):
+def wires(macro_path, blocks_path, core_path, ldo_path):
+    """(net, estimate, total, in blocks, wire, coupling to each supply) of every estimated net."""
     core_ports, core_lines = subcircuits(core_path)["bodvane_core"]
     ldo_ports, ldo_lines = subcircuits(ldo_path)["bodvane_ldo"]
     blocks = subcircuits(blocks_path)
@@ -77,11 +87,11 @@ def main(macro_path, blocks_path, core_path, ldo_path):
     # Name in the flat macro of each core net
     core_call = next(nets for nets, cell in instances(ldo_lines) if cell == "bodvane_core")
     outside = dict(zip(core_ports, core_call))
-    estimates = {}
+    estimates = defaultdict(float)
     for line in core_lines:
         fields = line.split(";")[0].split()
         if fields and "cparasitic" in fields:
-            estimates[fields[1]] = value(fields[-1].split("=")[1])
+            estimates[fields[1]] += value(fields[-1].split("=")[1])
     if not estimates:
         raise ValueError(f"no wire estimates in {core_path}")
 
@@ -91,27 +101,33 @@ def main(macro_path, blocks_path, core_path, ldo_path):
     # The blocks' own capacitance between their ports, under the macro's net names
     in_blocks = defaultdict(float)
     for nets, cell in instances(core_lines):
-        if cell not in blocks:
-            raise ValueError(f"{cell} is not in {blocks_path}")
         ports, body = blocks[cell]
         names = dict(zip(ports, (flat(net) for net in nets)))
         for pair, farads in capacitances(body, lambda net: names.get(net, f"{cell}:{net}")).items():
             in_blocks[pair] += farads
 
     in_macro = capacitances(macro)
-    supplies = [flat(net) for net in ("VIN", "VINF", "VOUT")]
-    print(f"{'net':12} {'estimate':>9} {'macro':>8} {'blocks':>8} {'wire':>8} "
-          + " ".join(f"{'to ' + supply:>9}" for supply in dict.fromkeys(supplies)) + "   (fF)")
+    supplies = list(dict.fromkeys(flat(net) for net in ("VIN", "VINF", "VOUT")))
+    rows = []
     for net, estimate in estimates.items():
         name = flat(net)
         if not on(in_macro, name):
             raise ValueError(f"net {net} ({name}) not found in {macro_path}")
-        wire = on(in_macro, name) - on(in_blocks, name)
-        coupling = [on(in_macro, name, supply) - on(in_blocks, name, supply)
-                    for supply in dict.fromkeys(supplies)]
-        print(f"{net:12} {estimate * 1e15:9.1f} {on(in_macro, name) * 1e15:8.1f} "
-              f"{on(in_blocks, name) * 1e15:8.1f} {wire * 1e15:8.1f} "
-              + " ".join(f"{farads * 1e15:9.1f}" for farads in coupling))
+        coupling = {supply: on(in_macro, name, supply) - on(in_blocks, name, supply)
+                    for supply in supplies}
+        rows.append((net, estimate, on(in_macro, name), on(in_blocks, name),
+                     on(in_macro, name) - on(in_blocks, name), coupling))
+    return rows
+
+
+def main(*paths):
+    rows = wires(*paths)
+    supplies = list(rows[0][5])
+    print(f"{'net':12} {'estimate':>9} {'macro':>8} {'blocks':>8} {'wire':>8} "
+          + " ".join(f"{'to ' + supply:>9}" for supply in supplies) + "   (fF)")
+    for net, estimate, total, own, wire, coupling in rows:
+        print(f"{net:12} {estimate * 1e15:9.1f} {total * 1e15:8.1f} {own * 1e15:8.1f} "
+              f"{wire * 1e15:8.1f} " + " ".join(f"{coupling[supply] * 1e15:9.1f}" for supply in supplies))
 
 
 if __name__ == "__main__":

@@ -51,7 +51,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The blocks are one SPICE subcircuit a file in cells/: ldo_bias, ldo_ea, ldo_driver, ldo_pass,
 ldo_divider and ldo_ffamp. bodvane_core joins them, and bodvane_ldo is the macro. Benches are
-plain ngspice decks in benches/, with block testbenches in benches/blocks/. model/ holds the
+plain ngspice decks in benches/, with a bench of each drawn block alone. model/ holds the
 Verilog-A model and the command bench that calibrates it from the blocks at each corner, and
 scripts/ the sweeps, plots and measurement code, which tests/ checks against signals with known
 answers.
