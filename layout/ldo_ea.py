@@ -18,7 +18,9 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 TRACK_PITCH = 0.6
-SPINE_PITCH = 0.8
+SPINE_PITCH = 1.2
+FOLD_PITCH = 1.2                 # fold tracks, spaced for less coupling
+DROP_PITCH = 2.0
 GAP_GROUP = 1.6                  # room for a gate contact and its riser
 GAP_FINGER = 0.8
 
@@ -87,10 +89,10 @@ def track_point(row, net, x):
 # side share one poly bar, contacted at the group's left end (top) or right end (bottom).
 # A dummy has every terminal on the row's rail and its own gate contact, below at the
 # group's left end and above at its right end, where no bar of the group passes.
-def build_row(row, y0, groups, above, below, tap_net, pmos):
+def build_row(row, y0, groups, above, below, tap_net, pmos, pitch):
     wmax = max(instance[1] / instance[3] for group in groups for instance in group)
     for index, net in enumerate(above):
-        tracks[(row, net)] = [y0 + wmax + 1.4 + TRACK_PITCH * index, 1e9, -1e9]
+        tracks[(row, net)] = [y0 + wmax + 1.4 + pitch * index, 1e9, -1e9]
     for index, net in enumerate(below):
         tracks[(row, net)] = [y0 - 1.5 - TRACK_PITCH * index, 1e9, -1e9]
     tap_top = y0 - 1.5 - TRACK_PITCH * len(below) - 0.1 if below else y0 - 1.3
@@ -169,7 +171,7 @@ def build_row(row, y0, groups, above, below, tap_net, pmos):
         # A VIN well is carried on under the row's tracks, so the fold tracks couple to VIN
         # rather than to the substrate. Ground load on a fold net puts the ripple on EAO.
         if tap_net == "VIN":
-            well_top += 0.9 + TRACK_PITCH * len(above)
+            well_top += 0.9 + pitch * len(above)
         rect("NWell", -0.8, tap_y - 0.5, row_end + 0.8, well_top)
     else:
         place("ptap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
@@ -188,7 +190,7 @@ def build_row(row, y0, groups, above, below, tap_net, pmos):
             via(xmin, y, "Metal2", "Metal3")
             spine_ys[net].append(y)
         rect("Metal2", xmin - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
-    return row_end, tap_y, y0 + wmax + 1.4 + TRACK_PITCH * len(above)
+    return row_end, tap_y, y0 + wmax + 1.4 + pitch * len(above)
 
 
 def pair(first, second, order):
@@ -219,11 +221,11 @@ rows = {}
 row_top = None
 
 
-def stack(row, group_list, above, below, tap_net, pmos):
+def stack(row, group_list, above, below, tap_net, pmos, pitch=TRACK_PITCH):
     global row_top
     depth = 2.6 + TRACK_PITCH * len(below) + 0.5 if below else 2.8
     y0 = 0.0 if row_top is None else row_top + ROW_GAP + depth
-    rows[row] = build_row(row, y0, group_list, above, below, tap_net, pmos)
+    rows[row] = build_row(row, y0, group_list, above, below, tap_net, pmos, pitch)
     row_top = rows[row][2]
 
 
@@ -236,15 +238,51 @@ stack("tail", [
 
 # ROW N2: INPUT PAIR AND CASCODES
 # Four-finger groups in ABBAABBAABBA. The reference gates are contacted above, the FB gates below.
+# The cascodes come first, so the fold tracks end a few microns into the row.
 input_ref = (N, 120, 1, 24, "tail", "drain_ref", "vref_soft", "top")
 input_fb = (N, 120, 1, 24, "tail", "drain_fb", "FB", "bottom")
 stack("input", [
-    dummied(interleave(groups(input_ref, 6), groups(input_fb, 6), "ABBAABBAABBA"), "GND"),
     dummied([(N, 12, 0.5, 3, "drain_ref", "fold_ref", "input_casc", "top"),   # xinput_casc_ref
              (N, 12, 0.5, 3, "drain_fb", "fold_fb", "input_casc", "top")],    # xinput_casc_fb
             "GND"),
+    dummied(interleave(groups(input_ref, 6), groups(input_fb, 6), "ABBAABBAABBA"), "GND"),
 ], ["tail", "drain_ref", "fold_ref", "input_casc", "fold_fb", "drain_fb", "vref_soft"], ["FB"],
     "GND", False)
+
+# ROWS P1 AND P2: FOLDING SOURCES
+# The high-range sources are five-finger groups over two rows, ABBAABBAAB above BAABBAABBA,
+# which puts both centroids at the middle of the pair of rows. In both rows the tracks run
+# IBN, ref high, ref, fb, fb high, IBN, so the two sides see the same neighbours. The second
+# IBN track is a shield, and both IBN tracks span the row to keep the two ends equal. RHB is
+# the quiet gate of the switches and stays below the first IBN track.
+# The rows sit right above the input row, and the switches and low-range sources lead their
+# rows, so the low-range fold nets stay short. The fold tracks take a wider pitch, because
+# in the high range the fold cascodes carry little current and the fold pole is near the
+# amplifier's unity-gain frequency.
+fold_ref = (P, 12, 2, 6, "VIN", "fold_ref", "IBN", "top")
+fold_fb = (P, 12, 2, 6, "VIN", "fold_fb", "IBN", "top")
+fold_ref_high = (P, 100, 2, 50, "VIN", "fold_ref_high", "IBN", "top")
+fold_fb_high = (P, 100, 2, 50, "VIN", "fold_fb_high", "IBN", "top")
+stack("fold_low", [
+    dummied([(P, 16, 0.45, 4, "fold_ref_high", "fold_ref", "RHB", "top"),   # xfold_ref_switch
+             (P, 16, 0.45, 4, "fold_fb_high", "fold_fb", "RHB", "top")], "VIN"),  # xfold_fb_switch
+    dummied(interleave(groups(fold_ref_high, 10)[:5], groups(fold_fb_high, 10)[:5], "BAABBAABBA"), "VIN"),
+], ["RHB", "IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True,
+    FOLD_PITCH)
+stack("fold_high", [
+    dummied(interleave(groups(fold_ref, 2), groups(fold_fb, 2), "ABBA"), "VIN"),
+    dummied(interleave(groups(fold_ref_high, 10)[5:], groups(fold_fb_high, 10)[5:], "ABBAABBAAB"), "VIN"),
+], ["IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True,
+    FOLD_PITCH)
+
+# ROWS P3 AND P4: FOLDING CASCODES
+# Each folding cascode sits in a well on its own source, so each gets a row of its own.
+stack("casc_ref", [
+    dummied([(P, 4, 0.5, 1, "fold_ref", "mirror", "casc_p", "top")], "fold_ref"),  # xcasc_ref
+], ["casc_p", "mirror"], [], "fold_ref", True)
+stack("casc_fb", [
+    dummied([(P, 4, 0.5, 1, "fold_fb", "EAO", "casc_p", "top")], "fold_fb"),  # xcasc_fb
+], ["casc_p", "EAO"], [], "fold_fb", True)
 
 # ROW N3: OUTPUT MIRROR
 # RH follows VIN in the high range. Its track lies between the two low mirror nodes so that
@@ -273,20 +311,13 @@ stack("nbias", [
 ], ["RH", "IBP", "casc_p", "casc_n", "input_casc", "input_casc_low", "balance", "range_gate"], [],
     "GND", False)
 
-# ROWS P1 TO P3: OWN WELLS
-# Each folding cascode sits in a well on its own source, and the gain switch in one on the
-# balance reference, so each gets a row of its own.
-stack("casc_ref", [
-    dummied([(P, 4, 0.5, 1, "fold_ref", "mirror", "casc_p", "top")], "fold_ref"),  # xcasc_ref
-], ["casc_p", "mirror"], [], "fold_ref", True)
-stack("casc_fb", [
-    dummied([(P, 4, 0.5, 1, "fold_fb", "EAO", "casc_p", "top")], "fold_fb"),  # xcasc_fb
-], ["casc_p", "EAO"], [], "fold_fb", True)
+# ROW P5: GAIN SWITCH
+# The gain switch sits in a well on the balance reference.
 stack("gain_switch", [
     [(P, 10, 0.45, 2, "balance", "gain_mid", "range_gate", "top")],       # xgain_switch
 ], ["range_gate", "gain_mid"], [], "balance", True)
 
-# ROW P4: PMOS BIAS
+# ROW P6: PMOS BIAS
 stack("pbias", [
     [(P, 8, 2, 4, "VIN", "IBN", "IBN", "top")],                           # xdiode_p
     [(P, 0.5, 4, 1, "VIN", "casc_p", "casc_p", "top")],                   # xcasc_p_diode
@@ -300,26 +331,6 @@ stack("pbias", [
     [(P, 2, 0.5, 1, "range_top", "range_gate", "casc_p", "top")],         # xrange_cas
 ], ["VIN", "IBN", "casc_p", "casc_n_top", "casc_n", "input_casc", "range_top", "range_gate", "GND",
     "vref_soft", "bal_top", "balance"], [], "VIN", True)
-
-# ROWS P5 AND P6: FOLDING SOURCES
-# The high-range sources are five-finger groups over two rows, ABBAABBAAB above BAABBAABBA,
-# which puts both centroids at the middle of the pair of rows. In both rows the tracks run
-# IBN, ref high, ref, fb, fb high, IBN, so the two sides see the same neighbours. The second
-# IBN track is a shield, and both IBN tracks span the row to keep the two ends equal. RHB is
-# the quiet gate of the switches and stays below the first IBN track.
-fold_ref = (P, 12, 2, 6, "VIN", "fold_ref", "IBN", "top")
-fold_fb = (P, 12, 2, 6, "VIN", "fold_fb", "IBN", "top")
-fold_ref_high = (P, 100, 2, 50, "VIN", "fold_ref_high", "IBN", "top")
-fold_fb_high = (P, 100, 2, 50, "VIN", "fold_fb_high", "IBN", "top")
-stack("fold_low", [
-    dummied(interleave(groups(fold_ref_high, 10)[:5], groups(fold_fb_high, 10)[:5], "BAABBAABBA"), "VIN"),
-    dummied([(P, 16, 0.45, 4, "fold_ref_high", "fold_ref", "RHB", "top"),   # xfold_ref_switch
-             (P, 16, 0.45, 4, "fold_fb_high", "fold_fb", "RHB", "top")], "VIN"),  # xfold_fb_switch
-], ["RHB", "IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True)
-stack("fold_high", [
-    dummied(interleave(groups(fold_ref, 2), groups(fold_fb, 2), "ABBA"), "VIN"),
-    dummied(interleave(groups(fold_ref_high, 10)[5:], groups(fold_fb_high, 10)[5:], "ABBAABBAAB"), "VIN"),
-], ["IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True)
 
 # SOFT-START CAPACITORS
 # Six 63 um plates in three columns and two lines, under one top plate.
@@ -397,12 +408,12 @@ for index, (top_net, bottom_net) in enumerate(SMALL_CAPS):
 # on the balance reference.
 ordered = sorted(drops)
 for index, (x, y, net) in enumerate(ordered):
-    track_y = cap_y - 2.0 - 1.4 * index
+    track_y = cap_y - 2.0 - DROP_PITCH * index
     rect("Metal2", x - 0.11, track_y, x + 0.11, y)
     rect("Metal2", spine_x[net] - 0.155, track_y - 0.11, x + 0.11, track_y + 0.11)
     via(spine_x[net], track_y, "Metal2", "Metal3")
     spine_ys[net].append(track_y)
-    shield_y = track_y - 0.7
+    shield_y = track_y - DROP_PITCH / 2
     below = ordered[index + 1][2] if index + 1 < len(ordered) else None
     shield = "VIN" if "IBN" in (net, below) else "GND"
     rect("Metal2", spine_x[shield] - 0.155, shield_y - 0.11, x + 0.11, shield_y + 0.11)
