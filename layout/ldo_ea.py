@@ -19,7 +19,7 @@ CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 TRACK_PITCH = 0.6
 SPINE_PITCH = 1.2
-FOLD_PITCH = 1.2                 # fold tracks, spaced for less coupling
+WIDE_PITCH = 1.2                 # tracks of the fold and bias nets, spaced for less coupling
 DROP_PITCH = 2.0
 GAP_GROUP = 1.6                  # room for a gate contact and its riser
 GAP_FINGER = 0.8
@@ -230,10 +230,11 @@ def stack(row, group_list, above, below, tap_net, pmos, pitch=TRACK_PITCH):
 
 
 # ROW N1: TAIL
+# The switch sits beside the low-range tail, so the tail and RH tracks stay short.
 stack("tail", [
     [(N, 9, 2, 9, "GND", "tail", "IBP", "top")],                          # xtail
-    [(N, 84, 2, 84, "GND", "tail_high", "IBP", "top")],                   # xtail_high
     [(N, 8, 0.45, 2, "tail_high", "tail", "RH", "top")],                  # xtail_switch
+    [(N, 84, 2, 84, "GND", "tail_high", "IBP", "top")],                   # xtail_high
 ], ["IBP", "tail", "tail_high", "RH"], [], "GND", False)
 
 # ROW N2: INPUT PAIR AND CASCODES
@@ -268,21 +269,21 @@ stack("fold_low", [
              (P, 16, 0.45, 4, "fold_fb_high", "fold_fb", "RHB", "top")], "VIN"),  # xfold_fb_switch
     dummied(interleave(groups(fold_ref_high, 10)[:5], groups(fold_fb_high, 10)[:5], "BAABBAABBA"), "VIN"),
 ], ["RHB", "IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True,
-    FOLD_PITCH)
+    WIDE_PITCH)
 stack("fold_high", [
     dummied(interleave(groups(fold_ref, 2), groups(fold_fb, 2), "ABBA"), "VIN"),
     dummied(interleave(groups(fold_ref_high, 10)[5:], groups(fold_fb_high, 10)[5:], "ABBAABBAAB"), "VIN"),
 ], ["IBN", "fold_ref_high", "fold_ref", "fold_fb", "fold_fb_high", "IBN/shield"], [], "VIN", True,
-    FOLD_PITCH)
+    WIDE_PITCH)
 
 # ROWS P3 AND P4: FOLDING CASCODES
 # Each folding cascode sits in a well on its own source, so each gets a row of its own.
 stack("casc_ref", [
     dummied([(P, 4, 0.5, 1, "fold_ref", "mirror", "casc_p", "top")], "fold_ref"),  # xcasc_ref
-], ["casc_p", "mirror"], [], "fold_ref", True)
+], ["casc_p", "mirror"], [], "fold_ref", True, WIDE_PITCH)
 stack("casc_fb", [
     dummied([(P, 4, 0.5, 1, "fold_fb", "EAO", "casc_p", "top")], "fold_fb"),  # xcasc_fb
-], ["casc_p", "EAO"], [], "fold_fb", True)
+], ["casc_p", "EAO"], [], "fold_fb", True, WIDE_PITCH)
 
 # ROW N3: OUTPUT MIRROR
 # RH follows VIN in the high range. Its track lies between the two low mirror nodes so that
@@ -300,6 +301,8 @@ stack("mirror", [
     "mirror_high_fb", "EAO"], [], "GND", False)
 
 # ROW N4: NMOS BIAS
+# The PMOS cascode bias must follow VIN, so its track lies last, beside RH, which follows VIN in
+# the high range, and away from IBP and the NMOS cascode bias.
 stack("nbias", [
     [(N, 4, 2, 4, "GND", "IBP", "IBP", "top")],                           # xdiode_n
     [(N, 1, 2, 1, "GND", "casc_p", "IBP", "top")],                        # xcasc_p_sink
@@ -308,8 +311,8 @@ stack("nbias", [
     [(N, 6, 1, 1, "GND", "balance", "balance", "top")],                   # xbal_diode
     [(N, 0.3, 8, 1, "GND", "range_gate", "range_gate", "top")],           # xrange_clamp
     [(N, 1, 0.45, 1, "GND", "range_gate", "RH", "top")],                  # xrange_pull
-], ["RH", "IBP", "casc_p", "casc_n", "input_casc", "input_casc_low", "balance", "range_gate"], [],
-    "GND", False)
+], ["IBP", "casc_n", "input_casc", "input_casc_low", "balance", "range_gate", "RH", "casc_p"], [],
+    "GND", False, WIDE_PITCH)
 
 # ROW P5: GAIN SWITCH
 # The gain switch sits in a well on the balance reference.
