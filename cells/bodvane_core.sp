@@ -9,7 +9,7 @@ xffamp VINF GND VOUT eao VXAMP xd ibn_ff ibp_ff FFRH FFRHB ldo_ffamp
 
 * WIRING BETWEEN BLOCKS
 * Each net's capacitance in the assembled macro's extraction less what the blocks' own
-* extractions put on its ports (make wire-caps on the layouts of commit 9831a79).
+* extractions put on its ports (make wire-caps on the layouts of commit d59aaaf).
 * Coupling to VIN is under 1.5 fF on every net, because the channel's GND track runs between the
 * signal tracks and VIN. Coupling to VOUT over 2 fF gets its own capacitor.
 xwxd xd GND cparasitic c=17f                   ; feedforward amplifier to the replica
