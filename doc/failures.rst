@@ -445,3 +445,35 @@ Deleting the XD dummies from the merged netlist alone brought the ripple bench b
 Fix: five rows of 320 fingers, both MR fingers on one drain in the middle row, VINF dummies only.
 Both benches then met their rows at fast_cold (ripple 65.2 dB, start-up 75 us).
 
+
+Every block extracted in the regulator
+--------------------------------------
+
+With the error amplifier, driver, bias distributor and divider extracted beside the pass array
+and the feedforward amplifier, the least in-band rejection at 20 mA and 1.45 V fell to 49.95 dB
+at slow_hot against the specification's 50 dB (signoff sim of psrr_high at five corners on commit
+4a2f30e, 51.6 to 53.5 dB elsewhere). One block extracted at a time at slow_hot gave 50.7 dB for
+the error amplifier, 52.9 for the driver, 53.1 for the bias distributor and 53.4 for the divider,
+against 53.4 dB with all four on their schematics. Cause: the wiring on the error amplifier's fold
+nodes (about 95 fF on each, half of it to IBN on the high-range pair) put a pole near its unity
+gain frequency, which fell from 29 to 20 MHz in the high range at slow_hot (ea_alone). The
+attempts, each a psrr_high run at slow_hot:
+
+1. Error amplifier rows reordered so the fold sources sit beside the input row (fold spines 118
+   to 55 um), fold track, spine and drop pitches widened. 50.24 dB, unity gain at 22.5 MHz.
+2. The tail switch beside the low-range tail and the PMOS cascode bias tracks away from IBP and
+   EAO. 50.75 dB, 22.6 MHz, supply gain -62.1 dB at slow_hot. Kept.
+3. The wire estimates between blocks replaced by each net's capacitance in the assembled macro
+   (make wire-caps), which are smaller on every net but IBP_EA. 50.99 dB, kept.
+
+The specification's row is met with 1.0 dB to spare. The project's own 53 dB margin row is not:
+with the error amplifier's schematic in place of its extraction the regulator reads 51.5 dB at
+slow_hot, and removing all of its wiring capacitance 51.6 dB, so the last 2 dB needs a change of
+circuit. The row stays pending.
+
+Magic's netlists of the error amplifier, bias distributor and driver hold about 570 fingers
+between them, and every regulator bench ran three to six times longer with them (a loop run at
+typical took 543 s where it took 133 s). Their parallel fingers are now merged as the pass
+array's are; the least in-band rejection moved by 0.02 dB and a psrr_high run at typical took
+14 s. The model bench named the driver's devices, which the extraction numbers, and now finds
+them by their terminals, summing the fingers where they are not merged.
