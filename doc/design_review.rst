@@ -349,7 +349,10 @@ project. The changed plan was then read once more (V1 to V5).
        cells/ldo_pass.sp, and the README gave wrong speed and size figures.
      - minor
      - tests/test_merge_fingers.py checks the per-net sums, kept capacitors and a refused
-       parameter; the rule depends on the schematic; the README figures are corrected.
+       parameter; the rule depends on the schematic; the README figures are corrected. The
+       error amplifier, bias distributor and driver are merged by the same rule, and
+       scripts/wire_caps.py, which takes each net's wiring from the macro's extraction, has
+       tests/test_wire_caps.py.
      - make test (unit).
    * - R30
      - The feedforward amplifier's fold pair is drawn ABAB and no matched group has end
