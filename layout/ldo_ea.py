@@ -1,59 +1,15 @@
 import os
-import klayout.db as db
+import sys
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ldo_ea")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "common"))
+from blocks import TRACK_PITCH, Block, Rows, dummied  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
+block = Block("ldo_ea")
+rect, square, via, place, boxes = block.rect, block.square, block.via, block.place, block.boxes
 
-TRACK_PITCH = 0.6
 SPINE_PITCH = 1.2
 WIDE_PITCH = 1.2                 # tracks of the fold and bias nets, spaced for less coupling
 DROP_PITCH = 2.0
-GAP_GROUP = 1.6                  # room for a gate contact and its riser
-GAP_FINGER = 0.8
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
-
-
-def square(name, x, y, half):
-    rect(name, x - half, y - half, x + half, y + half)
-
-
-def via(x, y, low, high):
-    for index in range(METALS.index(low), METALS.index(high)):
-        square(CUTS[index], x, y, 0.095)
-        square(METALS[index], x, y, 0.2)
-        square(METALS[index + 1], x, y, 0.2)
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
-    return cell
-
-
-def boxes(cell, name):
-    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
-                  for box in (polygon.bbox() for polygon in region.each()))
 
 
 # NETS ON SPINES
@@ -72,135 +28,11 @@ for net in PORTS:
     x -= PIN_HALF.get(net, 0.3) + 1.6
     spine_x[net] = x
     x -= PIN_HALF.get(net, 0.3)
-SPINES = INNER + PORTS
-spine_ys = {net: [] for net in SPINES}
-tracks = {}                      # (row, net) -> [y, xmin, xmax]
 
-
-def track_point(row, net, x):
-    entry = tracks[(row, net)]
-    entry[1] = min(entry[1], x)
-    entry[2] = max(entry[2], x)
-
-
-# TRANSISTOR ROWS
-# A group is placed as one run of instances. Every instance is one PCell given as
-# (model, w, l, ng, source, drain, gate, gate side); instances with the same gate and
-# side share one poly bar, contacted at the group's left end (top) or right end (bottom).
-# A dummy has every terminal on the row's rail and its own gate contact, below at the
-# group's left end and above at its right end, where no bar of the group passes.
-def build_row(row, y0, groups, above, below, tap_net, pmos, pitch):
-    wmax = max(instance[1] / instance[3] for group in groups for instance in group)
-    for index, net in enumerate(above):
-        tracks[(row, net)] = [y0 + wmax + 1.4 + pitch * index, 1e9, -1e9]
-    for index, net in enumerate(below):
-        tracks[(row, net)] = [y0 - 1.5 - TRACK_PITCH * index, 1e9, -1e9]
-    tap_top = y0 - 1.5 - TRACK_PITCH * len(below) - 0.1 if below else y0 - 1.3
-    tap_y = tap_top - 1.0
-
-    def run_to(net, x, y_from, width):
-        if net == tap_net:
-            rect("Metal1", x - width / 2, y_from, x + width / 2, tap_y + 0.5)
-            return
-        y = tracks[(row, net)][0]
-        rect("Metal1", x - width / 2, y_from, x + width / 2, y)
-        via(x, y, "Metal1", "Metal2")
-        track_point(row, net, x)
-
-    def tie_dummy(cell, x, finger, below):
-        metal = boxes(cell, "Metal1")
-        x0, _, x1, _ = boxes(cell, "GatPoly")[0]
-        xc = x + (x0 + x1) / 2
-        if below:
-            rect("GatPoly", x + x0, y0, x + x1, y0 - 0.85)
-            y = y0 - 0.6
-            block_top = y0 + finger / 2
-        else:
-            rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
-            y = y0 + finger + 0.6
-            block_top = y + 0.155
-        square("Cont", xc, y, 0.08)
-        rect("Metal1", x + metal[0][0], tap_y + 0.5, x + metal[-1][2], block_top)
-
-    x = 0.0
-    for group in groups:
-        group_start = x
-        bars = {}
-        for position, (model, w, l, ng, source, drain, gate, side) in enumerate(group):
-            cell = place(model, x, y0, w=f"{w}u", l=f"{l}u", ng=ng)
-            finger = w / ng
-            for index, (x0, _, x1, _) in enumerate(boxes(cell, "Metal1")):
-                run_to(drain if index % 2 else source, x + (x0 + x1) / 2, y0 + finger / 2, x1 - x0)
-            right = x + boxes(cell, "Activ")[0][2]
-            if side == "dummy":
-                tie_dummy(cell, x, finger, position == 0)
-                x = right + GAP_FINGER
-                continue
-            for x0, _, x1, _ in boxes(cell, "GatPoly"):
-                if side == "top":
-                    rect("GatPoly", x + x0, y0 + finger, x + x1, y0 + finger + 0.85)
-                else:
-                    rect("GatPoly", x + x0, y0, x + x1, y0 - 0.85)
-                span = bars.setdefault((gate, side, finger), [1e9, -1e9])
-                span[0] = min(span[0], x + x0)
-                span[1] = max(span[1], x + x1)
-            x = right + GAP_FINGER
-        for (gate, side, finger), (x0, x1) in bars.items():
-            if side == "top":
-                y = y0 + finger + 0.65
-                xc = group_start - 0.5
-                rect("GatPoly", xc - 0.22, y - 0.2, x1, y + 0.2)
-            else:
-                y = y0 - 0.65
-                xc = right + 0.5
-                rect("GatPoly", x0, y - 0.2, xc + 0.22, y + 0.2)
-            track_y = tracks[(row, gate)][0]
-            square("Cont", xc, y, 0.08)
-            square("Metal1", xc, y, 0.155)
-            rect("Metal1", xc - 0.1, y, xc + 0.1, track_y)
-            via(xc, track_y, "Metal1", "Metal2")
-            track_point(row, gate, xc)
-        x = right + GAP_GROUP
-    row_end = x - GAP_GROUP
-
-    # WELLS AND TAPS
-    rect("ThickGateOx", -0.62, y0 - 1.0, row_end + 0.62, y0 + wmax + 1.0)
-    if pmos:
-        place("ntap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
-        well_top = y0 + wmax + 1.0
-        # A VIN well is carried on under the row's tracks, so the fold tracks couple to VIN
-        # rather than to the substrate. Ground load on a fold net puts the ripple on EAO.
-        if tap_net == "VIN":
-            well_top += 0.9 + pitch * len(above)
-        rect("NWell", -0.8, tap_y - 0.5, row_end + 0.8, well_top)
-    else:
-        place("ptap1", 0, tap_y, w=f"{row_end:.2f}u", l="1u")
-    rect("Metal1", spine_x[tap_net] - 0.155, tap_y + 0.03, 0.5, tap_y + 0.97)
-    via(spine_x[tap_net], tap_y + 0.5, "Metal1", "Metal3")
-    spine_ys[tap_net].append(tap_y + 0.5)
-
-    for (track_row, name), (y, xmin, xmax) in tracks.items():
-        if track_row != row:
-            continue
-        net, _, role = name.partition("/")
-        if role == "shield" or (row, net + "/shield") in tracks:
-            xmax = row_end
-        if net in spine_x:
-            xmin = spine_x[net]
-            via(xmin, y, "Metal2", "Metal3")
-            spine_ys[net].append(y)
-        rect("Metal2", xmin - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
-    return row_end, tap_y, y0 + wmax + 1.4 + pitch * len(above)
-
-
-def pair(first, second, order):
-    return [first if letter == "A" else second for letter in order]
-
-
-def dummied(fingers, rail):
-    model, w, l = fingers[0][:3]
-    dummy = (model, w / fingers[0][3], l, 1, rail, rail, rail, "dummy")
-    return [dummy] + fingers + [dummy]
+# A VIN well is carried on under the row's tracks, so the fold tracks couple to VIN rather
+# than to the substrate. Ground load on a fold net puts the ripple on EAO.
+rows = Rows(block, spine_x, raised_wells=("VIN",))
+spine_ys = rows.spine_ys
 
 
 def groups(device, count):
@@ -217,7 +49,7 @@ def interleave(first, second, order):
 N = "nmosHV"
 P = "pmosHV"
 ROW_GAP = 3.0
-rows = {}
+extents = {}
 row_top = None
 
 
@@ -225,8 +57,8 @@ def stack(row, group_list, above, below, tap_net, pmos, pitch=TRACK_PITCH):
     global row_top
     depth = 2.6 + TRACK_PITCH * len(below) + 0.5 if below else 2.8
     y0 = 0.0 if row_top is None else row_top + ROW_GAP + depth
-    rows[row] = build_row(row, y0, group_list, above, below, tap_net, pmos, pitch)
-    row_top = rows[row][2]
+    extents[row] = rows.build(row, y0, group_list, above, below, tap_net, pmos, pitch)
+    row_top = extents[row][2]
 
 
 # ROW N1: TAIL
@@ -338,7 +170,7 @@ stack("pbias", [
 # SOFT-START CAPACITORS
 # Six 63 um plates in three columns and two lines, under one top plate.
 CAP_PITCH = 64.2
-cap_y = rows["tail"][1] - ROW_GAP - 2 * CAP_PITCH
+cap_y = extents["tail"][1] - ROW_GAP - 2 * CAP_PITCH
 for column in range(3):
     for line in range(2):
         place("cmim", CAP_PITCH * column, cap_y + CAP_PITCH * line, w="63u", l="63u")
@@ -435,8 +267,6 @@ for net in PORTS:
     length = max(2 * half, 1.0)
     rect("Metal3", x - half, y_top - length, x + half, y_top)
     rect("Metal3.pin", x - half, y_top - length, x + half, y_top)
-    top.shapes(layer["Metal3.text"]).insert(db.Text(net, db.Trans(db.Point(um(x), um(y_top - length / 2)))))
+    block.label("Metal3.text", net, x, y_top - length / 2)
 
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-layout.write(os.path.join(root, "build", "gds", "ldo_ea.gds"))
+block.write()

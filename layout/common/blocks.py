@@ -78,6 +78,7 @@ class Block:
 # side share one poly bar, contacted at the group's left end (top) or right end (bottom).
 # A dummy has every terminal on the row's rail and its own gate contact, below at the
 # group's left end and above at its right end, where no bar of the group passes.
+# The tracks above a row are spaced at pitch, the ones below always at TRACK_PITCH.
 # Every net that leaves its row runs on a vertical Metal3 spine at spine_x.
 class Rows:
     def __init__(self, block, spine_x, start=0.0, raised_wells=()):
@@ -93,12 +94,12 @@ class Rows:
         entry[1] = min(entry[1], x)
         entry[2] = max(entry[2], x)
 
-    def build(self, row, y0, groups, above, below, tap_net, pmos):
+    def build(self, row, y0, groups, above, below, tap_net, pmos, pitch=TRACK_PITCH):
         block, tracks, spine_x, spine_ys = self.block, self.tracks, self.spine_x, self.spine_ys
         rect, square, via, place, boxes = block.rect, block.square, block.via, block.place, block.boxes
         wmax = max(instance[1] / instance[3] for group in groups for instance in group)
         for index, net in enumerate(above):
-            tracks[(row, net)] = [y0 + wmax + 1.4 + TRACK_PITCH * index, 1e9, -1e9]
+            tracks[(row, net)] = [y0 + wmax + 1.4 + pitch * index, 1e9, -1e9]
         for index, net in enumerate(below):
             tracks[(row, net)] = [y0 - 1.5 - TRACK_PITCH * index, 1e9, -1e9]
         tap_top = y0 - 1.5 - TRACK_PITCH * len(below) - 0.1 if below else y0 - 1.3
@@ -176,7 +177,7 @@ class Rows:
             place("ntap1", start, tap_y, w=f"{row_end - start:.2f}u", l="1u")
             well_top = y0 + wmax + 1.0
             if tap_net in self.raised_wells:
-                well_top += 0.9 + TRACK_PITCH * len(above)
+                well_top += 0.9 + pitch * len(above)
             rect("NWell", start - 0.8, tap_y - 0.5, row_end + 0.8, well_top)
         else:
             place("ptap1", start, tap_y, w=f"{row_end - start:.2f}u", l="1u")
@@ -200,7 +201,7 @@ class Rows:
                 via(xmin, y, "Metal2", "Metal3")
                 spine_ys[net].append(y)
             rect("Metal2", xmin - 0.155, y - 0.11, xmax + 0.155, y + 0.11)
-        return row_end, tap_y, y0 + wmax + 1.4 + TRACK_PITCH * len(above)
+        return row_end, tap_y, y0 + wmax + 1.4 + pitch * len(above)
 
 
 def pair(first, second, order):
