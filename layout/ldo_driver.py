@@ -1,59 +1,17 @@
 import os
+import sys
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "common"))
+from blocks import METALS, TRACK_PITCH, Block, um  # noqa: E402
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ldo_driver")
+block = Block("ldo_driver")
+layout, top = block.layout, block.top
+rect, square, via, place, boxes = block.rect, block.square, block.via, block.place, block.boxes
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-
-TRACK_PITCH = 0.6
 GAP = 0.8                        # between neighbouring devices in a row
 ROW_GAP = 1.5
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
-
-
-def square(name, x, y, half):
-    rect(name, x - half, y - half, x + half, y + half)
-
-
-def via(x, y, low, high):
-    for index in range(METALS.index(low), METALS.index(high)):
-        square(CUTS[index], x, y, 0.095)
-        square(METALS[index], x, y, 0.2)
-        square(METALS[index + 1], x, y, 0.2)
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
-    return cell
-
-
-def boxes(cell, name):
-    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
-                  for box in (polygon.bbox() for polygon in region.each()))
 
 
 # SPINES
@@ -91,8 +49,6 @@ def to_spine(net, y, metal):
 # contacted below its own instance and drops to a track below, so fingers with different gates
 # can be interleaved freely.
 def build_row(base, instances, tap_net, pmos, gate_order=(), buried=(), drain_order=()):
-    cells = [layout.create_cell(model, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-             for model, w, l, ng, *_ in instances]
     wmax = max(w / ng for _, w, _, ng, *_ in instances)
     gate_nets, drain_nets = [], [tap_net]
     for _, _, _, _, source, drain, gate in instances:
@@ -113,8 +69,8 @@ def build_row(base, instances, tap_net, pmos, gate_order=(), buried=(), drain_or
         span[0], span[1] = min(span[0], x), max(span[1], x)
 
     x = 0.0
-    for (model, w, l, ng, source, drain, gate), cell in zip(instances, cells):
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y0)))))
+    for model, w, l, ng, source, drain, gate in instances:
+        cell = place(model, x, y0, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         finger = w / ng
         tied = source == drain == gate == tap_net
 
@@ -370,9 +326,6 @@ via(mirror_shield_x, mirror_tap_y, "Metal1", "Metal3")
 for net in PORTS:
     x, half = spine_x[net], spine_width[net] / 2
     rect("Metal3.pin", x - half, block_top - 2.0, x + half, block_top)
-    top.shapes(layer["Metal3.text"]).insert(db.Text(net, db.Trans(db.Point(um(x), um(block_top - 1.0)))))
+    block.label("Metal3.text", net, x, block_top - 1.0)
 
-os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(os.path.join(ROOT, "build", "gds", "ldo_driver.gds"), options)
+block.write()
