@@ -60,12 +60,13 @@ answers.
 
 Every block is drawn by a short klayout.db script in layout/, which places the kit's PCells and
 wires them with plain shapes, and layout/bodvane_ldo.py assembles the macro from the blocks'
-layouts. The pass array, feedforward amplifier, bias and divider scripts take their shape helpers
-and transistor row builder from layout/common/blocks.py, which sits in a subfolder so that make
-does not build it as a block. GDS is built into build/gds/ and never committed. Each block has its
-own configuration of
-kind analog (signoff/ldo_*.toml) with DRC, LVS, extraction and its locked row on a bench of that
-block alone, fed by its real neighbours. In the regulator's configuration the pass array and the
+layouts. The block scripts take their shape helpers from layout/common/blocks.py, which sits in a
+subfolder so that make does not build it as a block. The error amplifier, feedforward amplifier,
+bias and divider also use its transistor row builder. The driver keeps a row builder of its own,
+because it contacts each gate below its own instance. GDS is built into build/gds/ and never
+committed. Each block has its own configuration of kind analog (signoff/ldo_*.toml) with DRC,
+LVS, extraction and its locked row on a bench of that block alone, fed by its real neighbours.
+In the regulator's configuration the pass array and the
 feedforward amplifier are simulated extracted; the other four blocks are still simulated from
 their schematics (see signoff/pending). The pass array's netlist holds each of its 1630 fingers as
 a device, which made each run about 11 times slower, so scripts/merge_fingers.py merges parallel
