@@ -477,3 +477,23 @@ typical took 543 s where it took 133 s). Their parallel fingers are now merged a
 array's are; the least in-band rejection moved by 0.02 dB and a psrr_high run at typical took
 14 s. The model bench named the driver's devices, which the extraction numbers, and now finds
 them by their terminals, summing the fingers where they are not merged.
+
+Coupling fault for the assembled macro
+--------------------------------------
+
+A layout fault was sought that keeps every connection, so that signoff extract still writes the
+macro's merged netlist, and that moves a rejection row through coupling. The EAO track was moved
+from the quiet group to the top of the channel, between the upper GND track and VIN, with the same
+pins. EAO then couples 40.5 fF to VIN against 1.5 fF as drawn (merged extraction of a patched
+copy), and the patched macro passes DRC. At 1.45 V the low-range rejection fell from 60.77 to
+54.83 dB at typical and read 57.66 dB at slow_hot, and the 10 MHz rejection fell from 47.45 to
+46.73 dB at typical (signoff sim of macro_psrr), so no row catches it.
+
+A unit AC current injected on each channel net of the unpatched extraction (typical, 1.45 V)
+shows why. To take a row to 40 dB on its own, the coupling from VIN must reach about 155 fF on
+FB or 300 fF on EAO in the low range, and about 185 fF on FB or 330 fF on EAO at 10 MHz in the
+high range. Every other channel net needs picofarads. A Metal4 track beside another at the
+channel's 0.8 um spacing couples about 62 aF per um, so even the longest quiet track (EAO, about
+640 um) stays near 40 fF. FB runs only 97 um, between the divider and the error amplifier, where
+there is no VIN track. The second macro fault is therefore a wrong join, the replica's drain (XD)
+on the VOUT strap, drawn in the core schematic as well so that the extraction is still written.
