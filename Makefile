@@ -19,12 +19,23 @@ test: pending unit signoff
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
+# The configurations run side by side, so the blocks' checks fill the cores that the regulator's
+# longest runs leave idle. Each report is printed whole once all have ended.
+REPORTS := $(patsubst signoff/%.toml,build/%.signoff.txt,$(CONFIGS))
+
 signoff: build gds extracted lef
-	@set -e; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
-	    { echo "$$config: verdict is not PASS or OPEN"; exit 1; }; \
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) $(REPORTS)
+	@for report in $(REPORTS); do cat $$report; done
+	@set -e; for report in $(REPORTS); do \
+	  tail -n 1 $$report | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	    { echo "$$report: verdict is not PASS or OPEN"; exit 1; }; \
 	done
+
+build/%.signoff.txt: signoff/%.toml FORCE
+	signoff run $< > $@ 2>&1 || true
+
+.PHONY: FORCE
+FORCE:
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
