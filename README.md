@@ -66,22 +66,25 @@ bias and divider also use its transistor row builder. The driver keeps a row bui
 because it contacts each gate below its own instance. GDS is built into build/gds/ and never
 committed. Each block has its own configuration of kind analog (signoff/ldo_*.toml) with DRC,
 LVS, extraction and its locked row on a bench of that block alone, fed by its real neighbours.
-In the regulator's configuration the pass array and the
-feedforward amplifier are simulated extracted; the other four blocks are still simulated from
-their schematics (see signoff/pending). The pass array's netlist holds each of its 1630 fingers as
-a device, which made each run about 11 times slower, so scripts/merge_fingers.py merges parallel
-fingers into one multi-finger device each, with every wiring capacitor kept. The macro's
-extraction is merged the same way.
+The regulator's configuration simulates every block from its extraction. Magic's netlists hold
+each finger as a device (1630 in the pass array, about 570 in the error amplifier, bias
+distributor and driver together), so scripts/merge_fingers.py merges parallel fingers into one
+multi-finger device each, with every wiring capacitor kept, for those four blocks and for the
+whole macro's extraction. The merge made a pass array run about 11 times faster. The feedforward
+amplifier and the divider are simulated from Magic's netlists: the first has a planted layout
+fault that changes its wiring alone, and the second is mostly resistors, which do not merge. The
+capacitance of each net between blocks in bodvane_core comes from the assembled
+macro's extraction, less what the blocks' own extractions hold (make wire-caps).
 
 | Block | Size (GDS) | Matching |
 |---|---|---|
 | ldo_pass | 267.6 x 65.8 um (17607 um2) | five rows of 320 MP fingers; MR's two fingers in the middle row's slot with two dummies on each side, centroid on MP's; n-tap ring on VIN, p-tap ring on GND |
 | ldo_ffamp | 171.8 x 172.5 um (29629 um2) | input pair and mirrors common-centroid (ABBA), fold pair ABBABAABBA, a dummy finger at each end of every matched group, 20 pF as four MIM plates under one top plate |
 | ldo_driver | 169.8 x 186.9 um (31742 um2) | MD, MA, MJ, MDL and MI as 7 x 0.4 um unit fingers in one common-centroid row with end dummies; injection mirror 1 2 b 3 4 4 3 b 2 1; xrc and xrr interleaved in their own well on G |
-| ldo_ea | 308.9 x 294.9 um (91101 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
+| ldo_ea | 314.1 x 316.8 um (99513 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
 | ldo_bias | 130.7 x 156.5 um (20448 um2) | every mirror copy interleaved with its master in common-centroid rows with end dummies |
 | ldo_divider | 85.8 x 107.3 um (9204 um2) | low string as 16 segments ABCDDCBAABCDDCBA, high string ABCDDCBA, dummies at both ends |
-| bodvane_ldo (macro) | 1231.5 x 358.9 um (441978 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
+| bodvane_ldo (macro) | 1236.7 x 380.8 um (470928 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
 
 The macro's views are built by make: the GDS (make gds), its LEF abstract (make lef, Magic's lef
 write with every pin on its metal and the rest as obstructions), the merged extraction (make
@@ -94,6 +97,8 @@ USE_POWER_PINS, and cells/bodvane_ldo.sym an xschem symbol with the subcircuit's
 | GND | TopMetal2 | strap below the VIN strap |
 | VOUT | TopMetal2 | pad over the pass array's drain bar, right end |
 | VREF, IBIAS, RANGE | Metal4 | left edge |
+
+![Assembled macro](doc/bodvane_ldo_layout.png)
 
 ![Pass array](doc/ldo_pass_layout.png) ![Feedforward amplifier](doc/ldo_ffamp_layout.png)
 
