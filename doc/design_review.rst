@@ -359,8 +359,11 @@ project. The changed plan was then read once more (V1 to V5).
        dummies. The planted layout fault has no electrical effect in the product.
      - minor
      - The fold pair is ABBABAABBA with end dummies on every matched group. The second layout
-       fault, which moves a figure, is not built yet (signoff/pending).
-     - ldo_ffamp LVS and row; the second fault is open.
+       fault joins the replica's drain (XD) to the macro's VOUT strap, and the core schematic
+       carries the same join so that the macro's extraction is still written. No coupling fault
+       that keeps every connection moved a row (doc/failures.rst).
+     - ldo_ffamp LVS and row; xd_on_vout_strap in the macro's configuration, caught by
+       macro_rejection_low_band at every corner.
    * - R31
      - The block testbenches set corners by their own library lines, the driver's stands in
        ideal sources for its neighbours, and the startup figure was taken against the final
