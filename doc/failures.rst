@@ -497,3 +497,21 @@ channel's 0.8 um spacing couples about 62 aF per um, so even the longest quiet t
 640 um) stays near 40 fF. FB runs only 97 um, between the divider and the error amplifier, where
 there is no VIN track. The second macro fault is therefore a wrong join, the replica's drain (XD)
 on the VOUT strap, drawn in the core schematic as well so that the extraction is still written.
+
+The whole macro's in-band rejection
+-----------------------------------
+
+The merged extraction of the assembled macro reads less in-band rejection at 20 mA than the
+regulator with the same blocks extracted and its wiring annotated to ground (macro_psrr against
+psrr_high, both at 1.45 V).
+
+1. Assembly of commit 8e5793f, with the layout repairs of the error amplifier, driver and bias
+   distributor above: 48.1 dB at slow_hot, 49.8 dB at typical.
+2. The error amplifier's fold wiring redrawn (attempts 1 and 2 of the section above): 49.2 dB at
+   slow_hot, 49.5 dB at fast_hot and 50.7 dB at typical (CI run of cb74ae9), where psrr_high reads
+   51.0 dB at slow_hot.
+
+The 1.8 dB between the two is coupling that the annotation to ground does not carry, inside the
+blocks to the channel above them or between channel tracks. Coupling from VIN is under 1.5 fF on
+every channel net, so the remaining candidates are the blocks' own nets under the channel. The row
+stays pending.
