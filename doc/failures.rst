@@ -338,6 +338,19 @@ low range) and the high range holds 48.3 there (signoff sim of the loop bench, c
 The lower divider resistance added about 3 degrees on its own (42.5 degrees with the old
 amplifier).
 
+Extracting the error amplifier, driver and bias distributor took that margin down to 44.6
+degrees. In the low range EAO is loaded by the 870 kOhm gain resistor, and the drawn amplifier
+put 59 fF of its own wiring on EAO, most of it on the EAO spine and its drop track below the
+soft-start capacitors to xgain. We turned xgain on its side beside the EAO cascode and stopped
+the spine at the mirror row, which leaves 11 fF (Magic's extraction of ldo_ea, commit 2c1f8c2).
+The least margin is now 46.8 degrees (slow_cold, 2 mA in the low range) and 54.8 degrees or more
+at the other corners (signoff sim of the loop bench at five corners). The change also moved:
+
+- psrr_high at slow_hot and 1.45 V from 50.99 to 51.13 dB,
+- the amplifier's input-referred supply gain (ea_alone) from -59.1 to -62.6 dB at typical and
+  from -54.9 to -57.3 dB at fast_hot, its worst corner,
+- that same figure from -62.1 to -60.5 dB at slow_hot and from -61.9 to -61.4 dB at fast_cold.
+
 Start-up from a slow supply
 ---------------------------
 

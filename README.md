@@ -78,7 +78,7 @@ extraction is merged the same way.
 | ldo_pass | 267.6 x 65.8 um (17607 um2) | five rows of 320 MP fingers; MR's two fingers in the middle row's slot with two dummies on each side, centroid on MP's; n-tap ring on VIN, p-tap ring on GND |
 | ldo_ffamp | 171.8 x 172.5 um (29629 um2) | input pair and mirrors common-centroid (ABBA), fold pair ABBABAABBA, a dummy finger at each end of every matched group, 20 pF as four MIM plates under one top plate |
 | ldo_driver | 169.8 x 186.9 um (31742 um2) | MD, MA, MJ, MDL and MI as 7 x 0.4 um unit fingers in one common-centroid row with end dummies; injection mirror 1 2 b 3 4 4 3 b 2 1; xrc and xrr interleaved in their own well on G |
-| ldo_ea | 308.9 x 294.9 um (91101 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
+| ldo_ea | 308.9 x 312.8 um (96618 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
 | ldo_bias | 130.7 x 156.5 um (20448 um2) | every mirror copy interleaved with its master in common-centroid rows with end dummies |
 | ldo_divider | 85.8 x 107.3 um (9204 um2) | low string as 16 segments ABCDDCBAABCDDCBA, high string ABCDDCBA, dummies at both ends |
 | bodvane_ldo (macro) | 1231.5 x 358.9 um (441978 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
