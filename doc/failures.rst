@@ -524,7 +524,12 @@ psrr_high, both at 1.45 V).
    slow_hot, 49.5 dB at fast_hot and 50.7 dB at typical (CI run of cb74ae9), where psrr_high reads
    51.0 dB at slow_hot.
 
-The 1.8 dB between the two is coupling that the annotation to ground does not carry, inside the
+3. EAO's wiring inside the error amplifier shortened from 59 to 11 fF, with the gain resistor
+   beside the output row (for phase_margin_derated): 49.4 dB at slow_hot, 49.7 dB at fast_hot and
+   50.9 dB at typical (signoff sim of macro_psrr at five corners on commit 5ab9060), where psrr_high
+   reads 51.1 dB at slow_hot.
+
+The 1.7 dB between the two is coupling that the annotation to ground does not carry, inside the
 blocks to the channel above them or between channel tracks. Coupling from VIN is under 1.5 fF on
 every channel net, so the remaining candidates are the blocks' own nets under the channel. The row
 stays pending.

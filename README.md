@@ -81,7 +81,7 @@ extraction is merged the same way.
 | ldo_ea | 308.9 x 312.8 um (96618 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
 | ldo_bias | 130.7 x 156.5 um (20448 um2) | every mirror copy interleaved with its master in common-centroid rows with end dummies |
 | ldo_divider | 85.8 x 107.3 um (9204 um2) | low string as 16 segments ABCDDCBAABCDDCBA, high string ABCDDCBA, dummies at both ends |
-| bodvane_ldo (macro) | 1231.5 x 358.9 um (441978 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
+| bodvane_ldo (macro) | 1231.4 x 376.8 um (464007 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
 
 The macro's views are built by make: the GDS (make gds), its LEF abstract (make lef, Magic's lef
 write with every pin on its metal and the rest as obstructions), the merged extraction (make
