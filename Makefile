@@ -32,7 +32,8 @@ signoff: build gds extracted lef
 	done
 
 build/%.signoff.txt: signoff/%.toml FORCE
-	signoff run $< > $@ 2>&1 || true
+	mkdir -p build/tmp/signoff_$*
+	TMPDIR=$(CURDIR)/build/tmp/signoff_$* signoff run $< > $@ 2>&1 || true
 
 .PHONY: FORCE
 FORCE:
@@ -46,9 +47,11 @@ build:
 # Drawn blocks, built from their scripts and never committed
 gds: $(LAYOUTS)
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so KLayout runs side by side each get a folder of their own.
 build/gds/%.gds: layout/%.py $(wildcard layout/common/*.py)
-	mkdir -p build/gds
-	$(KLAYOUT) $<
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) $<
 
 # The macro is assembled from the blocks' layouts
 build/gds/bodvane_ldo.gds: $(filter-out build/gds/bodvane_ldo.gds,$(LAYOUTS))

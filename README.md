@@ -179,8 +179,9 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 | `make typical` | builds the drawn blocks and runs every bench of the regulator and the model bench at the typical corner, printing their figures |
 | `make test` | prints signoff/pending, runs the measurement code's tests, builds the drawn blocks and runs `signoff run` on every configuration in signoff/ |
 
-`make gds` builds the layouts, `make extracted` the pass array's merged netlist, and
-`make pictures` the layout pictures in doc/. The project also needs KLayout, Magic, netgen,
+`make gds` builds the layouts, `make extracted` the merged netlists of the pass array, error
+amplifier, bias distributor, driver and macro, `make wire-caps` prints each net's wiring between
+blocks against the core's figures, and `make pictures` draws the layout pictures in doc/. The project also needs KLayout, Magic, netgen,
 OpenVAF and Python 3 with NumPy.
 
 Longer runs than CI's are make targets, and their results are recorded in doc/:
