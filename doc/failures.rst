@@ -339,17 +339,15 @@ The lower divider resistance added about 3 degrees on its own (42.5 degrees with
 amplifier).
 
 Extracting the error amplifier, driver and bias distributor took that margin down to 44.6
-degrees. In the low range EAO is loaded by the 870 kOhm gain resistor, and the drawn amplifier
-put 59 fF of its own wiring on EAO, most of it on the EAO spine and its drop track below the
-soft-start capacitors to xgain. We turned xgain on its side beside the EAO cascode and stopped
-the spine at the mirror row, which leaves 11 fF (Magic's extraction of ldo_ea, commit 2c1f8c2).
-The least margin is now 46.8 degrees (slow_cold, 2 mA in the low range) and 54.8 degrees or more
-at the other corners (signoff sim of the loop bench at five corners). The change also moved:
-
-- psrr_high at slow_hot and 1.45 V from 50.99 to 51.13 dB,
-- the amplifier's input-referred supply gain (ea_alone) from -59.1 to -62.6 dB at typical and
-  from -54.9 to -57.3 dB at fast_hot, its worst corner,
-- that same figure from -62.1 to -60.5 dB at slow_hot and from -61.9 to -61.4 dB at fast_cold.
+degrees (slow_cold, 2 mA in the low range; clean-clone CI run of cb74ae9). In the low range EAO
+is loaded by the 870 kOhm gain resistor, and the drawn amplifier put 59 fF of its own wiring on
+EAO, most of it on the EAO spine and its drop track below the soft-start capacitors to xgain.
+One attempt: xgain turned on its side beside the EAO cascode and the spine stopped at the mirror
+row, which left 11 fF. The least margin rose to 46.8 degrees and psrr_high at slow_hot to 51.13
+dB (signoff sim of the loop and psrr_high benches, commit 2c1f8c2), and the macro's in-band
+rejection to 49.4 dB at slow_hot. The iq bench was not run on it, and in the CI runs of 438b906
+and 5efe9d7 it found no operating point at typical, so quiescent_high and quiescent_low had no
+value. The change was taken back and the row stays pending.
 
 Start-up from a slow supply
 ---------------------------
@@ -524,12 +522,7 @@ psrr_high, both at 1.45 V).
    slow_hot, 49.5 dB at fast_hot and 50.7 dB at typical (CI run of cb74ae9), where psrr_high reads
    51.0 dB at slow_hot.
 
-3. EAO's wiring inside the error amplifier shortened from 59 to 11 fF, with the gain resistor
-   beside the output row (for phase_margin_derated): 49.4 dB at slow_hot, 49.7 dB at fast_hot and
-   50.9 dB at typical (signoff sim of macro_psrr at five corners on commit 5ab9060), where psrr_high
-   reads 51.1 dB at slow_hot.
-
-The 1.7 dB between the two is coupling that the annotation to ground does not carry, inside the
+The 1.8 dB between the two is coupling that the annotation to ground does not carry, inside the
 blocks to the channel above them or between channel tracks. Coupling from VIN is under 1.5 fF on
 every channel net, so the remaining candidates are the blocks' own nets under the channel. The row
 stays pending.

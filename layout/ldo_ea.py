@@ -12,11 +12,6 @@ WIDE_PITCH = 1.2                 # tracks of the fold and bias nets, spaced for 
 DROP_PITCH = 2.0
 
 
-# A resistor's stripe length takes off about 1.14 um for each bend, which the bend itself adds.
-def stripe(length, bends):
-    return round((length - 1.14 * bends) / (bends + 1), 2)
-
-
 # NETS ON SPINES
 # Inner nets run on vertical Metal3 spines left of the rows. The ports sit further out on a
 # wider pitch, because their spines end in the pins on the top edge. Nets that follow VIN
@@ -58,11 +53,11 @@ extents = {}
 row_top = None
 
 
-def stack(row, group_list, above, below, tap_net, pmos, pitch=TRACK_PITCH, inner=()):
+def stack(row, group_list, above, below, tap_net, pmos, pitch=TRACK_PITCH):
     global row_top
     depth = 2.6 + TRACK_PITCH * len(below) + 0.5 if below else 2.8
     y0 = 0.0 if row_top is None else row_top + ROW_GAP + depth
-    extents[row] = rows.build(row, y0, group_list, above, below, tap_net, pmos, pitch, inner)
+    extents[row] = rows.build(row, y0, group_list, above, below, tap_net, pmos, pitch)
     row_top = extents[row][2]
 
 
@@ -120,7 +115,7 @@ stack("casc_ref", [
 ], ["casc_p", "mirror"], [], "fold_ref", True, WIDE_PITCH)
 stack("casc_fb", [
     dummied([(P, 4, 0.5, 1, "fold_fb", "EAO", "casc_p", "top")], "fold_fb"),  # xcasc_fb
-], ["casc_p", "EAO"], [], "fold_fb", True, WIDE_PITCH, inner=("EAO",))
+], ["casc_p", "EAO"], [], "fold_fb", True, WIDE_PITCH)
 
 # ROW N3: OUTPUT MIRROR
 # RH follows VIN in the high range. Its track lies between the two low mirror nodes so that
@@ -172,36 +167,6 @@ stack("pbias", [
 ], ["VIN", "IBN", "casc_p", "casc_n_top", "casc_n", "input_casc", "range_top", "range_gate", "GND",
     "vref_soft", "bal_top", "balance"], [], "VIN", True)
 
-# GAIN RESISTOR
-# In the low range the whole gain resistor loads EAO, so the EAO pole is low and each
-# femtofarad of EAO wire costs phase margin. xgain lies on its side right of the EAO cascode,
-# a short Metal3 link joins its end to both EAO tracks, and the EAO spine stops at the mirror row.
-eao_cascode_y = rows.tracks[("casc_fb", "EAO")][0]
-eao_mirror_y = rows.tracks[("mirror", "EAO")][0]
-gain_x = extents["casc_fb"][0] + 3.0
-gain_y = eao_cascode_y - 2.6
-resistor = place("rppd", gain_x, gain_y, turn=3, w="0.5u", l=f"{stripe(190, 3):.3f}u", b=3, ps="0.18u")
-ends = boxes(resistor, "Metal1")
-# A quarter turn clockwise takes the cell's (x, y) to (y, -x).
-eao_x, eao_y = gain_x + (ends[0][1] + ends[0][3]) / 2, gain_y - (ends[0][0] + ends[0][2]) / 2
-mid_x, mid_y = gain_x + (ends[-1][1] + ends[-1][3]) / 2, gain_y - (ends[-1][0] + ends[-1][2]) / 2
-
-via(eao_x, eao_y, "Metal1", "Metal3")
-rect("Metal3", eao_x - 0.11, eao_y, eao_x + 0.11, eao_mirror_y)
-for row in ("casc_fb", "mirror"):
-    track_y, track_x = rows.tracks[(row, "EAO")][:2]
-    rect("Metal2", track_x, track_y - 0.11, eao_x, track_y + 0.11)
-    via(eao_x, track_y, "Metal2", "Metal3")
-
-# The gain_mid wire drops below the cascode's well before it turns left. Across the row it
-# would pick up the fold_fb ripple with nothing to match it on fold_ref.
-stub_y = extents["casc_fb"][1] - 2.0
-via(mid_x, mid_y, "Metal1", "Metal2")
-rect("Metal2", mid_x - 0.11, stub_y, mid_x + 0.11, mid_y)
-rect("Metal2", spine_x["gain_mid"] - 0.155, stub_y - 0.11, mid_x + 0.11, stub_y + 0.11)
-via(spine_x["gain_mid"], stub_y, "Metal2", "Metal3")
-spine_ys["gain_mid"].append(stub_y)
-
 # SOFT-START CAPACITORS
 # Six 63 um plates in three columns and two lines, under one top plate.
 CAP_PITCH = 64.2
@@ -234,16 +199,19 @@ def drop(net, x, y):
 
 
 # RESISTORS
-# An odd number of bends puts both ends at the bottom.
+# An odd number of bends puts both ends at the bottom. The stripe length takes off about
+# 1.14 um for each bend, which the bend itself adds.
 RESISTORS = [
     ("rhigh", 246, 3, "VREF", "vref_soft"),               # xsoft_res
     ("rppd", 1000, 15, "input_casc_low", "tail"),         # xinput_casc_res
+    ("rppd", 190, 3, "EAO", "gain_mid"),                  # xgain
     ("rppd", 1483, 23, "gain_mid", "balance"),            # xgain_low
 ]
 res_x = 3 * CAP_PITCH + 2.0
 res_y = cap_y + 1.0
 for model, length, bends, first, second in RESISTORS:
-    resistor = place(model, res_x, res_y, w="0.5u", l=f"{stripe(length, bends):.3f}u", b=bends, ps="0.18u")
+    stripe = round((length - 1.14 * bends) / (bends + 1), 2)
+    resistor = place(model, res_x, res_y, w="0.5u", l=f"{stripe:.3f}u", b=bends, ps="0.18u")
     ends = boxes(resistor, "Metal1")
     for net, (x0, y0, x1, y1) in zip((first, second), (ends[0], ends[-1])):
         end_x = res_x + (x0 + x1) / 2

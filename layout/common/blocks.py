@@ -54,9 +54,9 @@ class Block:
         self.top.shapes(self.layer[name]).insert(db.Text(text, db.Trans(db.Point(um(x), um(y)))))
 
     # CELLS
-    def place(self, pcell, x, y, turn=0, **params):
+    def place(self, pcell, x, y, **params):
         cell = self.layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(turn, False, um(x), um(y))))
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(um(x), um(y)))))
         return cell
 
     def boxes(self, cell, name):
@@ -79,8 +79,7 @@ class Block:
 # A dummy has every terminal on the row's rail and its own gate contact, below at the
 # group's left end and above at its right end, where no bar of the group passes.
 # The tracks above a row are spaced at pitch, the ones below always at TRACK_PITCH.
-# Every net that leaves its row runs on a vertical Metal3 spine at spine_x, except the
-# inner ones, whose tracks end in the row and are joined by the block's own wires.
+# Every net that leaves its row runs on a vertical Metal3 spine at spine_x.
 class Rows:
     def __init__(self, block, spine_x, start=0.0, raised_wells=()):
         self.block = block
@@ -95,7 +94,7 @@ class Rows:
         entry[1] = min(entry[1], x)
         entry[2] = max(entry[2], x)
 
-    def build(self, row, y0, groups, above, below, tap_net, pmos, pitch=TRACK_PITCH, inner=()):
+    def build(self, row, y0, groups, above, below, tap_net, pmos, pitch=TRACK_PITCH):
         block, tracks, spine_x, spine_ys = self.block, self.tracks, self.spine_x, self.spine_ys
         rect, square, via, place, boxes = block.rect, block.square, block.via, block.place, block.boxes
         wmax = max(instance[1] / instance[3] for group in groups for instance in group)
@@ -197,7 +196,7 @@ class Rows:
                 continue
             if role == "shield" or (row, net + "/shield") in tracks:
                 xmax = row_end
-            if net in spine_x and net not in inner:
+            if net in spine_x:
                 xmin = spine_x[net]
                 via(xmin, y, "Metal2", "Metal3")
                 spine_ys[net].append(y)

@@ -66,22 +66,25 @@ bias and divider also use its transistor row builder. The driver keeps a row bui
 because it contacts each gate below its own instance. GDS is built into build/gds/ and never
 committed. Each block has its own configuration of kind analog (signoff/ldo_*.toml) with DRC,
 LVS, extraction and its locked row on a bench of that block alone, fed by its real neighbours.
-In the regulator's configuration the pass array and the
-feedforward amplifier are simulated extracted; the other four blocks are still simulated from
-their schematics (see signoff/pending). The pass array's netlist holds each of its 1630 fingers as
-a device, which made each run about 11 times slower, so scripts/merge_fingers.py merges parallel
-fingers into one multi-finger device each, with every wiring capacitor kept. The macro's
-extraction is merged the same way.
+The regulator's configuration simulates every block from its extraction. Magic's netlists hold
+each finger as a device (1630 in the pass array, about 570 in the error amplifier, bias
+distributor and driver together), so scripts/merge_fingers.py merges parallel fingers into one
+multi-finger device each, with every wiring capacitor kept, for those four blocks and for the
+whole macro's extraction. The merge made a pass array run about 11 times faster. The feedforward
+amplifier and the divider are simulated from Magic's netlists: the first has a planted layout
+fault that changes its wiring alone, and the second is mostly resistors, which do not merge. The
+capacitance of each net between blocks in bodvane_core comes from the assembled
+macro's extraction, less what the blocks' own extractions hold (make wire-caps).
 
 | Block | Size (GDS) | Matching |
 |---|---|---|
 | ldo_pass | 267.6 x 65.8 um (17607 um2) | five rows of 320 MP fingers; MR's two fingers in the middle row's slot with two dummies on each side, centroid on MP's; n-tap ring on VIN, p-tap ring on GND |
 | ldo_ffamp | 171.8 x 172.5 um (29629 um2) | input pair and mirrors common-centroid (ABBA), fold pair ABBABAABBA, a dummy finger at each end of every matched group, 20 pF as four MIM plates under one top plate |
 | ldo_driver | 169.8 x 186.9 um (31742 um2) | MD, MA, MJ, MDL and MI as 7 x 0.4 um unit fingers in one common-centroid row with end dummies; injection mirror 1 2 b 3 4 4 3 b 2 1; xrc and xrr interleaved in their own well on G |
-| ldo_ea | 308.9 x 312.8 um (96618 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
+| ldo_ea | 314.1 x 316.8 um (99513 um2) | input pair ABBAABBAABBA with end dummies; fold sources ABBA, the high-range pair over two rows on one centroid; 36 pF soft start as six MIM plates |
 | ldo_bias | 130.7 x 156.5 um (20448 um2) | every mirror copy interleaved with its master in common-centroid rows with end dummies |
 | ldo_divider | 85.8 x 107.3 um (9204 um2) | low string as 16 segments ABCDDCBAABCDDCBA, high string ABCDDCBA, dummies at both ends |
-| bodvane_ldo (macro) | 1231.4 x 376.8 um (464007 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
+| bodvane_ldo (macro) | 1236.7 x 380.8 um (470928 um2) | the six blocks in one row under a Metal4 channel, one track a net, quiet nets nearest the blocks, a GND track between them and VIN; VIN and GND straps on TopMetal2 |
 
 The macro's views are built by make: the GDS (make gds), its LEF abstract (make lef, Magic's lef
 write with every pin on its metal and the rest as obstructions), the merged extraction (make
@@ -95,78 +98,93 @@ USE_POWER_PINS, and cells/bodvane_ldo.sym an xschem symbol with the subcircuit's
 | VOUT | TopMetal2 | pad over the pass array's drain bar, right end |
 | VREF, IBIAS, RANGE | Metal4 | left edge |
 
+![Assembled macro](doc/bodvane_ldo_layout.png)
+
 ![Pass array](doc/ldo_pass_layout.png) ![Feedforward amplifier](doc/ldo_ffamp_layout.png)
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 6d74cfa, 2026-12-23, on 8
-cores; the whole CI run took 1254 s and failed only on that fault, which commit 5085d4f lists as pending. The pass array and the feedforward amplifier are simulated
-from their extracted layouts, the other blocks from their schematics with wire estimates on the
-nets between blocks (signoff prints "on the schematic" for every row, because not every block is
-drawn). Rejection rows run at 1.45 V at every corner. Rows marked pending are listed in
-signoff/pending with their reasons, and the attempts at missed rows are in doc/failures.rst. Three
-planted faults are caught in the same run, and one is a listed miss: the Ix sink's gates drawn on
-EAO take phase_margin_derated below 45 degrees at typical and fast_cold, but its slow_cold run finds
-no operating point, so signoff does not count it (signoff/pending). MJ's gate on VX fails
-rejection_high_band, the VXL capacitor returned to GND fails the model's model_rejection_1m, and
-the replica's source strap drawn onto VIN fails the pass array's LVS. The datasheet's table
-(doc/characteristics.rst) holds the same run with the least and largest value of every row.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit cb74ae9, 2026-12-23, on 8
+cores. The whole CI run took 2018 s with every configuration signed off side by side, which is
+over the 25-minute budget by 518 s; the regulator's rows alone took 1311 s and its faults 662 s.
+Every block is simulated from its extraction and the nets between blocks carry the capacitance of
+the assembled macro's extraction. Rejection rows run at 1.45 V at every corner. Rows marked
+pending are listed in signoff/pending with their reasons, and the attempts at missed rows are in
+doc/failures.rst. The verdicts are SIGNOFF OPEN for bodvane, bodvane_ldo and ldo_ea (pending rows
+only) and SIGNOFF PASS for ldo_bias, ldo_divider, ldo_driver, ldo_ffamp and ldo_pass.
+
+Four planted faults are caught in the same run and one is a listed miss. MJ's gate on VX fails
+rejection_high_band, the VXL capacitor returned to GND fails the model's model_rejection_1m (both
+drawn in the driver's schematic and layout alike), the replica's drain joined to the macro's VOUT
+strap fails macro_rejection_low_band, and the replica's source strap drawn onto VIN fails the pass
+array's LVS. The Ix sink's gates drawn on EAO cannot be judged while phase_margin_derated misses
+without the fault (signoff/pending).
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 56.7 dB | 53.4 dB, slow_hot | met |
-| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 43.0 dB | 42.2 dB, fast_cold | met |
-| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 58.2 dB | 57.2 dB, slow_hot | met |
-| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 42.9 dB | typical only | stretch, missed |
-| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 55.1 dB, sample 2 | met |
-| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 0.96%, sample 18 | met |
-| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 0.65% | 0.86%, fast_hot | met |
+| rejection_high_band, 10 kHz to 1 MHz, 20 mA | at least 50 dB | 53.4 dB | 51.0 dB, slow_hot | met |
+| rejection_high_10m, 10 MHz, 20 mA | at least 40 dB | 46.4 dB | 45.8 dB, fast_cold | met |
+| rejection_low_band, 10 kHz to 1 MHz, 1 mA | at least 40 dB | 64.9 dB | 63.9 dB, slow_hot | met |
+| rejection_high_10m_stretch, typical, 1.55 V | at least 50 dB | 47.6 dB | typical only | stretch, missed |
+| mismatch_rejection_1m, 40 seeds, slow_cold | at least 45 dB | slow_cold only | 51.3 dB, sample 6 | met |
+| mismatch_output, 40 seeds, slow_cold | at most 2% | slow_cold only | 0.81%, sample 1 | met |
+| output_accuracy, both ranges, 1.45 and 1.65 V | at most 1.5% | 0.66% | 0.86%, fast_hot | met |
 | load_step_undershoot, 2 to 20 mA | at most 30 mV | 6.0 mV | 8.4 mV, fast_hot | met |
-| quiescent_high, 20 mA | at most 300 uA | 240.5 uA | typical only | met |
+| quiescent_high, 20 mA | at most 300 uA | 241.5 uA | typical only | met |
 | quiescent_low, 2 mA | at most 60 uA | 46.1 uA | typical only | met |
-| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 62.1 dB | typical only | met |
-| ripple_regulation | at most 1.5% | 0.63% | 0.83%, slow_hot | met |
-| phase_margin_high | at least 45 deg | 70.2 deg | 65.6 deg, slow_cold | met |
-| phase_margin_low | at least 45 deg | 64.6 deg | 55.7 deg, slow_cold | met |
-| ffamp_phase_margin | at least 45 deg | 72.5 deg | 69.9 deg, fast_hot | met |
-| startup_settling | at most 200 us | 99 us | 144 us, slow_cold | met |
+| ripple_rejection_typical, 1 MHz triangle, 20 mA | at least 50 dB | 56.5 dB | typical only | met |
+| ripple_regulation | at most 1.5% | 0.64% | 0.84%, slow_hot | met |
+| phase_margin_high | at least 45 deg | 69.1 deg | 64.6 deg, slow_cold | met |
+| phase_margin_low | at least 45 deg | 61.9 deg | 52.9 deg, slow_cold | met |
+| ffamp_phase_margin | at least 45 deg | 60.7 deg | 59.1 deg, fast_cold | met |
+| startup_settling | at most 200 us | 98 us | 144 us, slow_cold | met |
 | startup_overshoot, against 1.2 V, 10 us and 2 ms ramps | at most 5% | 0.29% | 0.45%, fast_hot | met |
-| model_agreement, model against transistors at 1 MHz, 20 mA | at most 3 dB | 0.40 dB | 0.47 dB, fast_cold | met |
-| model_rejection_1m (own), model at 1 MHz, 20 mA | at least 50 dB | 61.8 dB | 53.3 dB, slow_hot | met |
-| release_peak (own), 20 to 0.1 mA, 40 seeds, slow_cold, 1.65 V | at most 2% | slow_cold only | 0.35%, sample 8 | met |
+| model_agreement, model against transistors at 1 MHz, 20 mA | at most 3 dB | 0.24 dB | 0.30 dB, fast_cold | met |
+| model_rejection_1m (own), model at 1 MHz, 20 mA | at least 50 dB | 56.2 dB | 52.2 dB, slow_hot | met |
+| release_peak (own), 20 to 0.1 mA, 40 seeds, slow_cold, 1.65 V | at most 2% | slow_cold only | 0.34%, sample 27 | met |
 | release_peak_corners (own), 20 to 0.1 mA, 1.65 V | at most 2% | 0.15% | 0.29%, fast_hot | met |
-| rejection_high_band_margin (own), 10 kHz to 1 MHz, 20 mA | at least 53 dB | 56.7 dB | 53.4 dB, slow_hot | met |
-| ffamp_margin_double_xd (own), XD estimate doubled | at least 45 deg | fast_hot only | 62.2 deg | met |
-| phase_margin_derated (own), 0.7 uF, both ranges | at least 45 deg | 56.9 deg | 47.4 deg, slow_cold | met |
-| noise_rms (own), 10 Hz to 10 MHz, 20 mA | at most 40 uV | 34.3 uV | typical only | met |
+| rejection_high_band_margin (own), 10 kHz to 1 MHz, 20 mA | at least 53 dB | 53.4 dB | 51.0 dB, slow_hot | pending |
+| ffamp_margin_double_xd (own), XD wiring doubled | at least 45 deg | fast_hot only | 60.6 deg | met |
+| phase_margin_derated (own), 0.7 uF, both ranges | at least 45 deg | 53.9 deg | 44.6 deg, slow_cold | pending |
+| noise_rms (own), 10 Hz to 10 MHz, 20 mA | at most 40 uV | 34.4 uV | typical only | met |
 | noise_density_100k (own), 20 mA | at most 40 nV/rtHz | 30.6 nV/rtHz | typical only | met |
-| regulation_mismatch_10u (own), 40 seeds, slow_cold | within 2% | slow_cold only | 0.59%, sample 10 | met |
-| settling_rejection_1m (own), 1 ms after power-up and a step | at least 50 dB | slow_cold only | 52.8 dB | met |
+| regulation_mismatch_10u (own), 40 seeds, slow_cold | within 2% | slow_cold only | 0.62%, sample 13 | met |
+| settling_rejection_1m (own), 1 ms after power-up and a step | at least 50 dB | slow_cold only | 51.7 dB | met |
+| macro_rejection_high_band, whole macro extracted | at least 50 dB | 50.7 dB | 49.2 dB, slow_hot | pending |
+| macro_rejection_high_10m, whole macro extracted | at least 40 dB | 47.5 dB | 46.9 dB, fast_cold | met |
+| macro_rejection_low_band, whole macro extracted | at least 40 dB | 61.6 dB | 60.9 dB, slow_cold | met |
+| ea_alone_supply (error amplifier alone, extracted) | at most -65 dB | -59.1 dB | -54.9 dB, fast_hot | pending |
+| driver_alone_gate_pole (driver alone, extracted) | at least 2.4 MHz | 10.5 MHz | 8.8 MHz, slow_hot | met |
+| bias_alone_currents (bias distributor alone, extracted) | at most 10% | 0.94% | 1.10%, slow_cold | met |
+| divider_alone_ratio (divider alone, extracted) | at most 0.2% | 0.006% | 0.009%, slow_hot | met |
 | pass_dropout (pass array alone, extracted) | at most 250 mV | 31.7 mV | 40.1 mV, slow_cold | met |
 | ffamp_alone_phase_margin (feedforward amplifier alone, extracted) | at least 45 deg | 70.0 deg | 67.3 deg, fast_cold | met |
 
-Every drawn block and the macro pass DRC with zero errors and LVS in the same run; the macro's LEF passes signoff's lef check. Quiescent current at typical
-is 240.5 uA in the high range at 20 mA and 46.1 uA in the low range at 2 mA, with the Ix sink at a
-third of MN1's current in the high range and a quarter in the low range, the regulated diode's
-bias range-switched, and the divider's low-resistance string off in the low range. Bench run times
-at one corner, one run of the deck (typical unless noted), are the spans of the run folders of the
-same CI run, with eight runs sharing the machine:
+Every drawn block and the macro
+pass DRC with zero errors and LVS in the same run, and the macro's LEF passes signoff's lef check.
+Bench run times at one corner are the longest spans of the run folders of the same CI run, with
+the eight configurations sharing the machine:
 
 | Bench | Time |
 |---|---|
-| psrr_high | 10 s |
-| psrr_low | 21 s (two regulators) |
-| loop | 133 s (1 uF and 0.7 uF) |
-| ffamp_loop | 54 s (two passes) |
-| regulation | 18 s |
-| light_load | 6 s (slow_cold sample) |
-| load_step | 28 s |
-| iq | 15 s |
+| psrr_high | 50 s |
+| psrr_low | 67 s (two regulators) |
+| loop | 233 s (1 uF and 0.7 uF) |
+| ffamp_loop | 109 s (two passes) |
+| regulation | 32 s |
+| light_load | 10 s (slow_cold sample) |
+| load_step | 40 s |
+| iq | 21 s |
 | ripple | 108 s |
-| startup | 149 s (10 us and 2 ms ramps) |
-| release | 24 s (6 ms) |
-| settling | 251 s (slow_cold) |
-| noise | 4 s |
+| startup | 240 s (10 us and 2 ms ramps) |
+| release | 152 s (6 ms) |
+| settling | 337 s (slow_cold) |
+| noise | 8 s |
+| macro_psrr | 40 s (whole macro, both ranges) |
+| ea_alone | 35 s |
+| driver_alone | 34 s |
+| bias_alone | 6 s |
+| divider_alone | 3 s |
 
 ## Sign-off
 
