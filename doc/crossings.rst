@@ -428,23 +428,34 @@ Open points
 Final design
 ------------
 
-The runs above were made before the error amplifier was reworked, the soft start and the
-pull-up on G were added, and the pass array and the feedforward amplifier were drawn. The
-top-level crossings and the error amplifier's and driver's testbenches were run once more on the
-cells of commit 52e4097, with both drawn blocks extracted as in sign-off. The top-level decks are
+The tables of this section are of the cells of commit 52e4097, with the pass array and the
+feedforward amplifier extracted as in that commit's sign-off and the other blocks on their
+schematics; the shipped design, with all six blocks drawn, differs from them. The runs above were
+made before the error amplifier was reworked, the soft start and the pull-up on G were added, and
+the pass array and the feedforward amplifier were drawn. The top-level crossings and the error
+amplifier's and driver's testbenches were run once more on those cells. The top-level decks are
 copies of that commit's CI run's assembled ``typical_vdd_1.45`` decks with only the ``.lib``
 corner lines and ``.temp`` changed, run with ``ngspice -b run.sp``. Every operating point
 converged without the transient fall-back.
 
-======================================  ==========  ==========  ==========  ==========
-Figure (limit), VIN 1.45 V              ss/bcs -20  ss/bcs 100  ff/wcs -20  ff/wcs 100
-======================================  ==========  ==========  ==========  ==========
-rej_10k_1m_db (at least 50 dB)          53.68       52.13       54.22       52.10
-rej_10m_db (at least 40 dB)             49.06       47.68       49.18       48.07
-regulation vout_error_pct (at most 1.5) 0.757       1.294       0.564       0.934
-======================================  ==========  ==========  ==========  ==========
+=======================================  ==========  ==========  ==========  ==========
+Figure (limit), VIN 1.45 V               ss/bcs -20  ss/bcs 100  ff/wcs -20  ff/wcs 100
+=======================================  ==========  ==========  ==========  ==========
+rej_10k_1m_db (at least 50 dB)           53.68       52.13       54.22       52.10
+rej_10m_db (at least 40 dB)              49.06       47.68       49.18       48.07
+regulation vout_error_pct (at most 1.5)  0.757       1.294       0.564       0.934
+=======================================  ==========  ==========  ==========  ==========
 
-Every crossing meets its limits. The block testbenches, run the same way from corner copies:
+Every crossing met its limits on commit 52e4097. That does not hold for the shipped design: the
+whole extracted macro's least rejection from 10 kHz to 1 MHz at 20 mA fails its 50 dB limit at the
+crossing of ss transistors with bcs resistors and capacitors at 100 C and 1.45 V, as it does at
+slow_hot. That crossing gives 48.55 dB at 501 kHz, where slow_hot gives 49.17 dB at 708 kHz
+(macro_psrr deck of the clean-clone CI run of commit 74c42a2 at slow_hot, run again with only its
+resistor and capacitor corner lines set to bcs, ngspice 45 with the kit's ``.spiceinit``; the
+unchanged deck run the same way gave the CI run's 49.17 dB). The 10 MHz and low-range rows hold
+there (48.30 and 62.28 dB). This is the row that signoff/pending lists as
+macro_rejection_high_band. The block testbenches of commit 52e4097, run the same way from corner
+copies:
 
 =============================  ================  ================  ===============
 Figure                         typical 1.55 V    slow_cold 1.45 V  fast_hot 1.45 V

@@ -421,3 +421,23 @@ Review of the changed plan
      - The release bench runs 6 ms, more than ten EAOL time constants, and fails on a slope
        over its last millisecond.
      - release bench.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Documents gave the ground-annotated regulator's figures as the macro's and tabulated an
+       earlier design.
+     - minor
+     - Sources stated; table regenerated with every configuration; late IBIAS and the failing
+       crossing written.
+     - datasheet table's tests.

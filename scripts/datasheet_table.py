@@ -4,11 +4,19 @@ import csv
 import tomllib
 from pathlib import Path
 
-SOURCES = {
-    "bodvane": "transistors: pass array and feedforward amplifier extracted, other blocks schematic",
-    "ldo_pass": "pass array alone, extracted",
-    "ldo_ffamp": "feedforward amplifier alone, extracted",
-}
+# Each configuration tabulated, in the datasheet's order: its section title and what its rows simulate
+CONFIGS = (
+    ("bodvane", "Regulator",
+     "transistors: every block extracted, the wiring between blocks annotated to ground"),
+    ("bodvane_ldo", "Whole macro", "transistors: the whole macro extracted, its wiring included"),
+    ("ldo_ea", "Error amplifier", "error amplifier alone, extracted"),
+    ("ldo_driver", "Driver", "driver alone, extracted"),
+    ("ldo_bias", "Bias distributor", "bias distributor alone, extracted"),
+    ("ldo_divider", "Divider", "divider alone, extracted"),
+    ("ldo_pass", "Pass array", "pass array alone, extracted"),
+    ("ldo_ffamp", "Feedforward amplifier", "feedforward amplifier alone, extracted"),
+)
+SOURCES = {name: source for name, _, source in CONFIGS}
 MODEL_FIGURES = ("model.rej_1m_model_db",)
 
 
@@ -120,8 +128,7 @@ def main():
     parser.add_argument("--out", default="doc/characteristics.rst")
     args = parser.parse_args()
     sections = []
-    for name, title in (("bodvane", "Regulator"), ("ldo_pass", "Pass array"),
-                        ("ldo_ffamp", "Feedforward amplifier")):
+    for name, title, _ in CONFIGS:
         values = read_values(Path(args.run) / name / "spec" / "values.csv")
         specs = limits([f"signoff/{name}.toml", f"signoff/{name}.limits.toml"])
         sections.append((title, table(name, values, specs)))

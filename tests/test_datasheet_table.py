@@ -38,6 +38,26 @@ class Status(unittest.TestCase):
         self.assertEqual(datasheet_table.status(spec, ("a", 49.0), ("b", 51.0)), "stretch, not met")
 
 
+class Sources(unittest.TestCase):
+    def test_every_configuration_is_tabulated(self):
+        root = Path(__file__).resolve().parent.parent / "signoff"
+        configs = {path.stem for path in root.glob("*.toml") if not path.name.endswith(".limits.toml")}
+        self.assertEqual({name for name, _, _ in datasheet_table.CONFIGS}, configs)
+
+    def test_regulator_label_names_every_block_extracted(self):
+        label = datasheet_table.SOURCES["bodvane"]
+        self.assertIn("every block extracted", label)
+        self.assertIn("annotated to ground", label)
+        self.assertNotIn("schematic", label)
+
+    def test_macro_row_missed_at_one_corner_is_not_met(self):
+        spec = {"figure": "macro_psrr.high_band_db", "min": 50, "unit": "dB", "about": "whole macro"}
+        values = {"macro_rejection_high_band": [("typical vdd=1.45", 50.7), ("slow_hot vdd=1.45", 49.2)]}
+        (cells,) = datasheet_table.table("bodvane_ldo", values, {"macro_rejection_high_band": spec})
+        self.assertEqual(cells[7], "not met")
+        self.assertEqual(cells[8], datasheet_table.SOURCES["bodvane_ldo"])
+
+
 class ReadValues(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)

@@ -20,7 +20,9 @@ runs at 23 uA in the high range, which also keeps its output pole near 2 MHz for
 output capacitor.
 
 At power-up the reference reaches the error amplifier through a 25 us soft start, so VOUT rises
-to 1.2 V from below with no inrush overshoot. A standing 0.25 uA pull-up on MD's drain keeps MN1
+to 1.2 V from below with no inrush overshoot. This holds with IBIAS present as VIN rises. IBIAS
+applied later bypasses the soft start, whose node has already reached VREF by then, so VOUT
+overshoots 1.2 V before it settles. A standing 0.25 uA pull-up on MD's drain keeps MN1
 conducting at the lightest load, so the error amplifier keeps control of the gate when the
 injection pair's low-pass lags after a power-up or a load release.
 
@@ -105,12 +107,16 @@ USE_POWER_PINS, and cells/bodvane_ldo.sym an xschem symbol with the subcircuit's
 ## Results
 
 Figures from the sign-off run of `.ci/run` on a clean clone of commit cb74ae9, 2026-12-23, on 8
-cores. The whole CI run took 2018 s with every configuration signed off side by side, which is
-over the 25-minute budget by 518 s; the regulator's rows alone took 1311 s and its faults 662 s.
-Every block is simulated from its extraction and the nets between blocks carry the capacitance of
-the assembled macro's extraction. Rejection rows run at 1.45 V at every corner. Rows marked
-pending are listed in signoff/pending with their reasons, and the attempts at missed rows are in
-doc/failures.rst. The verdicts are SIGNOFF OPEN for bodvane, bodvane_ldo and ldo_ea (pending rows
+cores. The whole CI run took 2018 s with every configuration signed off side by side, which is over
+the 25-minute budget by 518 s; the regulator's rows alone took 1311 s and its faults 662 s. Every
+block is simulated from its extraction and the nets between blocks carry the capacitance of the
+assembled macro's extraction, annotated to ground. The regulator's rows, ripple_rejection_typical
+included, and the model's agreement are therefore of the regulator with its blocks extracted and
+the wiring between them annotated to ground; the whole extracted macro, whose wiring also couples
+the nets to one another, reads less rejection from 10 kHz to 1 MHz, as its macro_rejection rows
+show. Rejection rows run at 1.45 V at every corner. Rows marked pending are listed in
+signoff/pending with their reasons, and the attempts at missed rows are in doc/failures.rst. The
+verdicts are SIGNOFF OPEN for bodvane, bodvane_ldo and ldo_ea (pending rows
 only) and SIGNOFF PASS for ldo_bias, ldo_divider, ldo_driver, ldo_ffamp and ldo_pass.
 
 Four planted faults are caught in the same run and one is a listed miss. MJ's gate on VX fails
