@@ -4,7 +4,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out %_png.py,$(wildca
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: typical test unit signoff pending gds pictures extracted datasheet-table
+.PHONY: typical test unit signoff pending gds pictures extracted datasheet-table layout-rules
 
 # Every bench of the regulator at the typical corner, figures only
 typical: gds extracted
@@ -13,7 +13,7 @@ typical: gds extracted
 	done
 
 # Whole sign-off on every configuration, then the open items
-test: pending unit signoff
+test: pending unit signoff layout-rules
 
 # Measurement code against signals with known answers
 unit:
@@ -55,6 +55,10 @@ build/gds/%.gds: layout/%.py $(wildcard layout/common/*.py)
 
 # The macro is assembled from the blocks' layouts
 build/gds/bodvane_ldo.gds: $(filter-out build/gds/bodvane_ldo.gds,$(LAYOUTS))
+
+# The kit's TopMetal2 rule TM2.bR on the macro's straps, which the kit's deck does not report
+layout-rules: build/gds/bodvane_ldo.gds
+	python3 scripts/wide_space.py $<
 
 # Extractions with their parallel fingers merged, simulated in the regulator
 MERGED := $(patsubst %,build/extracted/ldo_%.merged.spice,pass ea bias driver)

@@ -175,13 +175,14 @@ for block, _ in ORDER:
 # SUPPLY STRAPS
 # VIN and GND cross the macro on TopMetal2 above the channel. GND meets its track at one point
 # only, at the quiet end. VIN comes down beside the pass array to its VIN bar, and VOUT leaves from
-# a TopMetal2 pad over the array's VOUT bar.
+# a TopMetal2 pad over the array's VOUT bar. Both straps are wider than 5 um and run the macro's
+# length side by side, so they keep the kit's 5 um space for such lines (TM2.bR).
 gnd_index = len(NETS) - 2
 vin_index = len(NETS) - 1
 STRAP_LEFT = LEFT
 STRAP_RIGHT = RIGHT + 30.0
 gnd_strap = (CHANNEL_TOP + 2.0, CHANNEL_TOP + 8.0)
-vin_strap = (gnd_strap[1] + 3.0, gnd_strap[1] + 23.0)
+vin_strap = (gnd_strap[1] + 5.0, gnd_strap[1] + 23.0)
 box("TopMetal2", STRAP_LEFT, gnd_strap[0], RIGHT, gnd_strap[1])
 box("TopMetal2", STRAP_LEFT, vin_strap[0], STRAP_RIGHT, vin_strap[1])
 

@@ -168,6 +168,10 @@ without the fault (signoff/pending).
 
 Every drawn block and the macro
 pass DRC with zero errors and LVS in the same run, and the macro's LEF passes signoff's lef check.
+The kit's KLayout deck, which signoff runs, reports no TM2.bR (5 um between TopMetal2 lines that
+run side by side for more than 50 um, one of them wider than 5 um) on two lines 6 and 20 um wide
+and 3 um apart over 100 um (its topmetal2 table run on that test layout), so `make layout-rules` checks that rule on the macro with
+scripts/wide_space.py. The macro's GND and VIN straps, 6 and 18 um wide, run 5 um apart.
 Bench run times at one corner are the longest spans of the run folders of the same CI run, with
 the eight configurations sharing the machine:
 
@@ -201,12 +205,12 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make typical` | builds the drawn blocks and runs every bench of the regulator and the model bench at the typical corner, printing their figures |
-| `make test` | prints signoff/pending, runs the measurement code's tests, builds the drawn blocks and runs `signoff run` on every configuration in signoff/ |
+| `make test` | prints signoff/pending, runs the measurement code's tests, builds the drawn blocks, runs `signoff run` on every configuration in signoff/ and checks the macro's TopMetal2 against TM2.bR (`make layout-rules`) |
 
 `make gds` builds the layouts, `make extracted` the merged netlists of the pass array, error
 amplifier, bias distributor, driver and macro, `make wire-caps` prints each net's wiring between
 blocks against the core's figures, and `make pictures` draws the layout pictures in doc/. The project also needs KLayout, Magic, netgen,
-OpenVAF and Python 3 with NumPy.
+OpenVAF and Python 3 with NumPy and the klayout module.
 
 Longer runs than CI's are make targets, and their results are recorded in doc/:
 
