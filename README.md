@@ -168,12 +168,6 @@ without the fault (signoff/pending).
 
 Every drawn block and the macro
 pass DRC with zero errors and LVS in the same run, and the macro's LEF passes signoff's lef check.
-The kit's KLayout deck, which signoff runs, reports no TM2.bR (5 um between TopMetal2 lines that
-run side by side for more than 50 um, one of them wider than 5 um) on two lines 6 and 20 um wide
-and 3 um apart over 100 um (its topmetal2 table run on that test layout), so `make layout-rules`
-checks that rule on the macro with scripts/wide_space.py. The macro's GND and VIN straps, 6 and
-18 um wide, run 5 um apart, and the check finds no break on the macro in the clean-clone `.ci/run`
-of commit ae655ba.
 Bench run times at one corner are the longest spans of the run folders of the same CI run, with
 the eight configurations sharing the machine:
 
@@ -197,6 +191,13 @@ the eight configurations sharing the machine:
 | driver_alone | 34 s |
 | bias_alone | 6 s |
 | divider_alone | 3 s |
+
+The kit's KLayout deck, which signoff runs, reports no TM2.bR (5 um between TopMetal2 lines that
+run side by side for more than 50 um, one of them wider than 5 um) on two lines 6 and 20 um wide
+and 3 um apart over 100 um (its topmetal2 table run on that test layout), so `make layout-rules`
+checks that rule on the macro with scripts/wide_space.py. The macro's GND and VIN straps, 6 and
+18 um wide, run 5 um apart, and the check finds no break on the macro in the clean-clone `.ci/run`
+of commit ae655ba.
 
 ## Sign-off
 
